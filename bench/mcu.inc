@@ -1,0 +1,13 @@
+* Microcontroller clock, enable and CPU current
+
+* Clock and enable drivers: 100 ohm, 5 ns edges; the clock stops after clock_cycles
+vclk clk_src 0 pulse(0 {vdd} {t_clk} 5n 5n 495n 1u {clock_cycles})
+rclk clk_src clk 100
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
+ren en_src en 100
+
+* CPU draws 2 mA on every clock edge from the shared rail
+icpu vdd 0 pulse(0 2m {t_clk} 2n 2n 20n 0.5u {2*clock_cycles})
+
+* Pin load of ready
+cready ready 0 1p

@@ -1,0 +1,40 @@
+* athmr-afe bias start-up from the zero-current state
+.include ../spice/afe_bias.spice
+.param t_en=1u
+
+vsupply rail 0 {vdd}
+rrail rail vdd 1
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
+ren en_src en 100
+
+* Reference inputs of the blocks as PMOS diodes, one through a current probe
+vprobe vdd lna_diode 0
+xdl ib_lna ib_lna lna_diode lna_diode sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+xdb ib_brg ib_brg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+xdg ib_gain ib_gain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+xdp ib_bufp ib_bufp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+xdn ib_bufn ib_bufn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+xds ib_srv ib_srv vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+xdi ib_inj ib_inj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
+
+* Reference users: gates and filter inputs
+cl1 vcm1 0 0.3p
+cl2 vcm2 0 0.3p
+cl3 vref_srv 0 0.3p
+cl4 vref_brg 0 0.3p
+
+xdut vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg afe_bias
+
+.tran 5n 20u
+.control
+run
+wrdata startup.dat i(vprobe)
+meas tran ib_probe find i(vprobe) at=19u
+let ib_ua = ib_probe*1e6
+echo "ib_ua = $&ib_ua"
+meas tran vref_brg_v find v(vref_brg) at=19u
+meas tran vref_srv_v find v(vref_srv) at=19u
+meas tran vcm1_v find v(vcm1) at=19u
+meas tran vcm2_v find v(vcm2) at=19u
+.endc
+.end

@@ -1,0 +1,14 @@
+* afe_core top level
+
+.include afe_analog.spice
+.include ../build/seq/afe_sequencer.spice
+
+.subckt afe_core vdd vss clk en inp inn brg outp outn ready
+xanalog vdd vss en preset fast mid inp inn brg outp outn afe_analog
+xseq vdd vss clk en preset fast mid ready afe_sequencer
+
+* Mode wiring across the analog blocks, an estimate
+cwpre preset vss 100f
+cwfast fast vss 60f
+cwmid mid vss 60f
+.ends afe_core

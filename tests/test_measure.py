@@ -1,0 +1,179 @@
+"""Known-answer tests of the transient measurements."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
+ENABLE = 1e-6
+END = 3e-3
+
+
+def write(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def wake_wave(residual, tau=0.4e-3):
+    """Output that is at final + residual 25 us after enable and decays with tau, or steps to final at 1.5 ms."""
+    time = np.concatenate([np.linspace(0, 30e-6, 3001), np.linspace(30.1e-6, END, 3000)])
+    final = 0.012
+    start = ENABLE + 25e-6
+    if tau is None:
+        difference = np.where(time < start, 0.6, final + np.where(time < 1.5e-3, residual, 0.0))
+    else:
+        difference = np.where(time < start, 0.6, final + residual * np.exp(-np.clip(time - start, 0, None) / tau))
+    common = 0.5
+    return time, common + difference / 2, common - difference / 2
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(ROOT / "tools/measure.py"), *map(str, args)], capture_output=True, text=True)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} not printed in {output!r}")
+
+
+# Wake error
+
+def test_wake_reads_a_50_mv_residual(tmp_path):
+    time, outp, outn = wake_wave(0.050, tau=None)
+    done = run("wake", write(tmp_path / "w.dat", time, outp, outn), "--enable", "1u")
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "error_mv") == pytest.approx(50.0, abs=0.5)
+
+
+def test_wake_reads_a_decaying_residual_at_its_start(tmp_path):
+    time, outp, outn = wake_wave(0.050, tau=0.4e-3)
+    done = run("wake", write(tmp_path / "w.dat", time, outp, outn), "--enable", "1u")
+    # The tail still holds 50 mV exp(-2.87 / 0.4), 0.04 mV, which the final value absorbs
+    assert figure(done.stdout, "error_mv") == pytest.approx(50.0, abs=0.5)
+
+
+def test_wake_reads_a_negative_residual_and_swapped_outputs(tmp_path):
+    time, outp, outn = wake_wave(-0.050)
+    done = run("wake", write(tmp_path / "w.dat", time, outn, outp), "--enable", "1u")
+    assert figure(done.stdout, "error_mv") == pytest.approx(50.0, abs=0.5)
+    assert figure(done.stdout, "final_mv") < 0
+
+
+def test_wake_settled_reads_under_1_mv(tmp_path):
+    time, outp, outn = wake_wave(0.0)
+    done = run("wake", write(tmp_path / "w.dat", time, outp, outn), "--enable", "1u")
+    assert figure(done.stdout, "error_mv") < 1.0
+
+
+def test_wake_ignores_the_first_25_us_but_not_a_late_step(tmp_path):
+    time, outp, outn = wake_wave(0.0)
+    late = (time > 2.0e-3) & (time < 2.2e-3)
+    outp = outp + np.where(late, 0.015, 0)
+    done = run("wake", write(tmp_path / "w.dat", time, outp, outn), "--enable", "1u")
+    assert figure(done.stdout, "error_mv") == pytest.approx(15.0, abs=0.3)
+
+
+def test_wake_fails_without_a_waveform(tmp_path):
+    assert run("wake", tmp_path / "none.dat", "--enable", "1u").returncode != 0
+
+
+def test_wake_fails_on_a_garbled_waveform(tmp_path):
+    (tmp_path / "g.dat").write_text("0 0.5 0 0.5\n1e-6 oops 1e-6 0.5\n")
+    assert run("wake", tmp_path / "g.dat", "--enable", "1u").returncode != 0
+
+
+def test_wake_fails_on_a_short_run(tmp_path):
+    time, outp, outn = wake_wave(0.0)
+    keep = time < 50e-6
+    done = run("wake", write(tmp_path / "w.dat", time[keep], outp[keep], outn[keep]), "--enable", "1u")
+    assert done.returncode != 0
+
+
+def test_wake_fails_on_nan(tmp_path):
+    time, outp, outn = wake_wave(0.0)
+    outp[100] = np.nan
+    assert run("wake", write(tmp_path / "w.dat", time, outp, outn), "--enable", "1u").returncode != 0
+
+
+# Tone gain
+
+def tone_wave(gain, drift=0.0, phase=0.7):
+    time = np.linspace(0, 100e-6, 20001)
+    source = 1e-3 * np.sin(2 * np.pi * 100e3 * time)
+    output = gain * 1e-3 * np.sin(2 * np.pi * 100e3 * time + phase) + drift * time / 100e-6
+    return time, 0.5 + output / 2, 0.5 - output / 2, 0.25 + source / 2, 0.25 - source / 2
+
+
+def test_read_gain_of_50_is_34_db(tmp_path):
+    done = run("read", write(tmp_path / "r.dat", *tone_wave(50.0, drift=0.02)))
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "gain_db") == pytest.approx(20 * math.log10(50), abs=0.02)
+
+
+def test_read_gain_halved_reads_6_db_less(tmp_path):
+    done = run("read", write(tmp_path / "r.dat", *tone_wave(25.0)))
+    assert figure(done.stdout, "gain_db") == pytest.approx(20 * math.log10(25), abs=0.02)
+
+
+def test_read_inverted_output_reads_the_same_magnitude(tmp_path):
+    time, outp, outn, inp, inn = tone_wave(50.0)
+    done = run("read", write(tmp_path / "r.dat", time, outn, outp, inp, inn))
+    assert figure(done.stdout, "gain_db") == pytest.approx(20 * math.log10(50), abs=0.02)
+
+
+def test_read_fails_without_input_tone(tmp_path):
+    time, outp, outn, inp, inn = tone_wave(50.0)
+    done = run("read", write(tmp_path / "r.dat", time, outp, outn, inp * 0, inn * 0))
+    assert done.returncode != 0
+
+
+def test_read_fails_on_a_window_beyond_the_run(tmp_path):
+    done = run("read", write(tmp_path / "r.dat", *tone_wave(50.0)), "--stop", "200u")
+    assert done.returncode != 0
+
+
+def test_read_fails_on_missing_columns(tmp_path):
+    time, outp, outn, inp, inn = tone_wave(50.0)
+    assert run("read", write(tmp_path / "r.dat", time, outp, outn)).returncode != 0
+
+
+# Settling
+
+def test_settle_of_a_first_order_step(tmp_path):
+    time = np.linspace(0, 20e-6, 20001)
+    value = np.where(time < ENABLE, 0.0, 10e-6 * (1 - np.exp(-(time - ENABLE) / 1e-6)))
+    done = run("settle", write(tmp_path / "s.dat", time, value), "--enable", "1u")
+    assert figure(done.stdout, "settle_us") == pytest.approx(3.0, abs=0.02)
+
+
+def test_settle_counts_an_overshoot(tmp_path):
+    time = np.linspace(0, 20e-6, 20001)
+    value = np.where(time < ENABLE, 0.0, 10e-6 * (1 + 0.2 * np.exp(-(time - ENABLE) / 2e-6)))
+    done = run("settle", write(tmp_path / "s.dat", time, value), "--enable", "1u")
+    # 20 % falls to 5 % after 2 us ln 4
+    assert figure(done.stdout, "settle_us") == pytest.approx(2e-6 * math.log(4) * 1e6, abs=0.02)
+
+
+def test_settle_fails_when_never_settled(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    value = 1e-6 * np.sin(2 * np.pi * 1e6 * time) + 1e-6
+    assert run("settle", write(tmp_path / "s.dat", time, value), "--enable", "1u").returncode != 0
+
+
+def test_seconds_reads_spice_suffixes():
+    assert measure.seconds("25u") == pytest.approx(25e-6)
+    assert measure.seconds("3m") == pytest.approx(3e-3)
+    assert measure.seconds("1meg") == pytest.approx(1e6)
+    assert measure.seconds("2e-9") == pytest.approx(2e-9)

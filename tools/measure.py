@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Figures from waveforms written by the transient benches."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def seconds(text):
+    """A SPICE time such as 25u, 3m or 1e-6."""
+    text = str(text).strip().lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
+        if text.endswith(suffix):
+            return float(text[: -len(suffix)]) * SCALE[suffix]
+    return float(text)
+
+
+def load(path, columns):
+    """A wrdata file: pairs of (time, value) columns, one pair a vector."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no waveform")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[0] < 10 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {columns} vectors and at least 10 points, found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: waveform holds nan or inf")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def wake_error(time, signal, start, final_window):
+    """Largest distance from the final value (mean of the last final_window) from start to the end."""
+    end = time[-1]
+    if start >= end - final_window:
+        raise MeasureError(f"the run ends at {end:g} s, too early for a window from {start:g} s")
+    tail = time >= end - final_window
+    final = np.trapezoid(signal[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    window = time >= start
+    return float(np.max(np.abs(signal[window] - final))), float(final)
+
+
+def tone(time, signal, frequency, start, stop):
+    """Amplitude of one tone by a least-squares fit with a drift line, on a uniform resample."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    cycles = (stop - start) * frequency
+    if cycles < 2:
+        raise MeasureError(f"the window holds {cycles:.1f} cycles, fewer than 2")
+    grid = np.linspace(start, stop, 4096)
+    values = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid), grid - start])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def settle(time, signal, start, band, final_window):
+    """Time after start until the signal stays within band (relative) of its final value."""
+    final = float(np.mean(signal[time >= time[-1] - final_window]))
+    if final == 0:
+        raise MeasureError("final value is zero, so no relative band exists")
+    outside = np.abs(signal - final) > band * abs(final)
+    outside &= time >= start
+    if not np.any(time >= start):
+        raise MeasureError(f"no samples after {start:g} s")
+    last = time[outside][-1] if np.any(outside) else start
+    if last >= time[-1] - final_window:
+        raise MeasureError("the signal never stays in its band before the final window")
+    return float(last - start), final
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="figure", required=True)
+    wake = sub.add_parser("wake", help="differential output error after wake-up")
+    wake.add_argument("file")
+    wake.add_argument("--enable", required=True, help="time of the en edge")
+    wake.add_argument("--after", default="25u")
+    wake.add_argument("--final", default="0.1m")
+    read = sub.add_parser("read", help="tone gain from the chip inputs to the outputs")
+    read.add_argument("file")
+    read.add_argument("--frequency", default="100k")
+    read.add_argument("--start", default="30u")
+    read.add_argument("--stop", default="90u")
+    startup = sub.add_parser("settle", help="settling time of one current or voltage")
+    startup.add_argument("file")
+    startup.add_argument("--enable", required=True)
+    startup.add_argument("--band", type=float, default=0.05)
+    startup.add_argument("--final", default="1u")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.figure == "wake":
+            time, (outp, outn) = load(args.file, 2)
+            error, final = wake_error(time, outp - outn, seconds(args.enable) + seconds(args.after), seconds(args.final))
+            print(f"final_mv = {final * 1e3:.4f}")
+            print(f"error_mv = {error * 1e3:.4f}")
+        elif args.figure == "read":
+            time, (outp, outn, inp, inn) = load(args.file, 4)
+            frequency, start, stop = seconds(args.frequency), seconds(args.start), seconds(args.stop)
+            source = tone(time, inp - inn, frequency, start, stop)
+            output = tone(time, outp - outn, frequency, start, stop)
+            if source <= 0:
+                raise MeasureError("no tone at the inputs")
+            print(f"tone_in_mv = {source * 1e3:.5f}")
+            print(f"tone_out_mv = {output * 1e3:.4f}")
+            print(f"gain_db = {20 * math.log10(output / source):.4f}")
+        else:
+            time, (value,) = load(args.file, 1)
+            delay, final = settle(time, value, seconds(args.enable), args.band, seconds(args.final))
+            print(f"final = {final:.6g}")
+            print(f"settle_us = {delay * 1e6:.4f}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
