@@ -8,6 +8,9 @@
 vsig inp bp dc 0 ac 1
 xdut vdd 0 en preset fast mid inp inn brg outp outn afe_analog
 
+* Start the servo near its balance, since Newton cannot find it from zero
+.nodeset v(xdut.vc)=0.5
+
 .control
 ac dec 40 10 100meg
 let gain = db(v(outp)-v(outn))

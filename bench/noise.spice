@@ -8,11 +8,16 @@
 vsig inp bp dc 0 ac 1
 xdut vdd 0 en preset fast mid inp inn brg outp outn afe_analog
 
+* Start the servo near its balance, since Newton cannot find it from zero
+.nodeset v(xdut.vc)=0.5
+
 .control
-noise v(outp,outn) vsig dec 20 1k 1meg
+* One point at 100 kHz, since meas does not read a noise plot
+noise v(outp,outn) vsig lin 1 100k 100k
 setplot noise1
-meas noise vn find inoise_spectrum at=100k
-let vn_nv = vn*1e9
+let vn_nv = inoise_spectrum*1e9
+let vn_frequency = frequency
 echo "vn_nv = $&vn_nv"
+echo "vn_frequency_hz = $&vn_frequency"
 .endc
 .end

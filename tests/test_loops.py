@@ -77,3 +77,13 @@ def test_missing_netlist_fails(tmp_path):
     done = run(tmp_path, tmp_path / "none.spice")
     assert done.returncode != 0
     assert "phase_margin_deg" not in done.stdout
+
+
+def test_differential_break_sees_no_common_mode_path(tmp_path):
+    done = run(tmp_path, CASES / "loop_pair.spice", "loop_pair.toml")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    # Antiphase injection cancels at the common-mode sense, so the margin is that of one half
+    assert values["differential_phase_margin_deg"][0] == pytest.approx(analytic_margin(), abs=0.3)
+    # A one-sided break also drives the common-mode path, so it must read a different loop
+    assert abs(values["single_phase_margin_deg"][0] - analytic_margin()) > 2

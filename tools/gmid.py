@@ -88,6 +88,7 @@ def plot(out, picture):
     for device, style in zip(DEVICES, ["-", "--", "-.", ":"]):
         for length, color in zip([0.5, 2.0, 8.0], ["C0", "C1", "C2"]):
             table = np.loadtxt(out / f"{device}_L{length:g}_tt.tsv")
+            table = table[table[:, 0] >= table[np.argmax(table[:, 2]), 0]]
             axes[0].semilogy(table[:, 2], table[:, 1], style, color=color, lw=1,
                              label=f"{device} L={length:g}" if length == 0.5 or device == "nfet_01v8" else None)
             axes[1].plot(table[:, 2], table[:, 3], style, color=color, lw=1)

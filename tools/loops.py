@@ -125,22 +125,20 @@ def read_ac(path):
     return frequency, dict(zip(["vdriver", "vload", "idriver", "iload"], vectors))
 
 
-def deck(top, netlist, loops, active, mode, run, header):
-    """One ac deck with one loop's probes driven."""
-    params = []
-    for tag, loop in loops.items():
-        for index, _ in enumerate(loop["probes"]):
-            key = f"{tag}{index}"
-            on = tag == active
-            sign = 180 if on and mode == "differential" and index == 1 else 0
-            params.append(f".param loopv{key}={1 if on and run == 'v' else 0} loopvp{key}={sign}"
-                          f" loopi{key}={1 if on and run == 'i' else 0} loopip{key}={sign}")
+def deck(top, netlist, loops, active, run, header):
+    """One ac deck with one loop's probes driven, the others at zero."""
     loop = loops[active]
-    cell_path = loop["instance"]
-    probe = f"{active}0"
-    net = loop["probes"][0]["net"]
-    right = f"{cell_path}.{net}_loop{probe}"
-    driver = f"{cell_path}.{net}"
+    differential = loop.get("mode", "single") == "differential"
+    params = []
+    for tag in sorted({tag for other in loops.values() for tag in other["tags"]}):
+        index = loop["tags"].index(tag) if tag in loop["tags"] else -1
+        sign = 180 if differential and index == 1 else 0
+        params.append(f".param loopv{tag}={int(index >= 0 and run == 'v')} loopvp{tag}={sign}"
+                      f" loopi{tag}={int(index >= 0 and run == 'i')} loopip{tag}={sign}")
+    tag, net = loop["tags"][0], loop["probes"][0]["net"]
+    instance = loop["instance"]
+
+    # The driver side may be a port, which has no name inside the instance, so take it as the load side less the probe
     return f"""* loop {active} {run}
 {header}
 {netlist}
@@ -148,41 +146,63 @@ def deck(top, netlist, loops, active, mode, run, header):
 {top}
 .control
 ac dec 20 {loop.get('start', '10')} {loop.get('stop', '1g')}
-let vdrv = v({driver})
-let vld = v({right})
-let ithru = i(v.{cell_path}.vloop{probe})
-let iinj = {1 if run == 'i' else 0}
-let idrv = ithru
-let ild = iinj - ithru
+let vld = v({instance}.{net}_loop{tag})
+let vdrv = vld - {int(run == 'v')}
+let idrv = i(v.{instance}.vloop{tag})
+let ild = {int(run == 'i')} - idrv
 wrdata loop_{active}_{run}.dat vdrv vld idrv ild
 .endc
 .end
 """
 
 
+def parent_text(path):
+    """A parent cell's subcircuits without its includes, which the netlist already holds."""
+    return "\n".join(line for line in Path(path).read_text().splitlines() if not re.match(r"(?i)^\.inc", line))
+
+
+def top_text(path):
+    """The bench around the cells, with its includes read in."""
+    lines = []
+    for line in Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        lines.append(top_text(Path(path).parent / match[1]) if match else line)
+    return "\n".join(lines)
+
+
 def measure(config_path, header_path, netlist_path, folder):
     config = tomllib.loads(Path(config_path).read_text())
-    top = (ROOT / config["top"]).read_text().replace("$ROOT", str(ROOT))
+    top = top_text(ROOT / config["top"])
     netlist = Path(netlist_path).read_text()
     header = Path(header_path).read_text()
-    loops = {name: loop for name, loop in config["loop"].items()}
-    for tag, loop in loops.items():
-        for index, probe in enumerate(loop["probes"]):
-            netlist = insert_probe(netlist, probe["cell"], probe["net"], probe["devices"], f"{tag}{index}")
+    loops = dict(config["loop"])
+
+    # Insert each distinct probe once; loops on two instances of one cell share it
+    placed = {}
+    for name, loop in loops.items():
+        loop["tags"] = []
+        for probe in loop["probes"]:
+            key = (probe["cell"].lower(), probe["net"], tuple(sorted(name.lower() for name in probe["devices"])))
+            if key not in placed:
+                placed[key] = f"p{len(placed)}"
+                netlist = insert_probe(netlist, probe["cell"], probe["net"], probe["devices"], placed[key])
+            loop["tags"].append(placed[key])
+    netlist += "\n" + "\n".join(parent_text(ROOT / parent) for parent in config.get("parents", []))
+
     results = {}
-    for tag, loop in loops.items():
+    for name, loop in loops.items():
         runs = {}
         for run in ("v", "i"):
-            path = folder / f"loop_{tag}_{run}.spice"
-            path.write_text(deck(top, netlist, loops, tag, loop.get("mode", "single"), run, header))
+            path = folder / f"loop_{name}_{run}.spice"
+            path.write_text(deck(top, netlist, loops, name, run, header))
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
             log = done.stdout + done.stderr
-            (folder / f"loop_{tag}_{run}.log").write_text(log)
+            (folder / f"loop_{name}_{run}.log").write_text(log)
             if done.returncode != 0 or re.search(r"(?m)^\s*Error", log):
-                raise LoopError(f"ngspice failed on loop {tag}: see {path.with_suffix('.log')}")
-            frequency, runs[run] = read_ac(folder / f"loop_{tag}_{run}.dat")
-        results[tag] = margin(frequency, return_ratio(runs["v"], runs["i"]))
-        print(f"loops: {tag} phase margin {results[tag][0]:.1f} deg at {results[tag][1]:.4g} Hz", file=sys.stderr, flush=True)
+                raise LoopError(f"ngspice failed on loop {name}: see {path.with_suffix('.log')}")
+            frequency, runs[run] = read_ac(folder / f"loop_{name}_{run}.dat")
+        results[name] = margin(frequency, return_ratio(runs["v"], runs["i"]))
+        print(f"loops: {name} phase margin {results[name][0]:.1f} deg at {results[name][1]:.4g} Hz", file=sys.stderr, flush=True)
     return results
 
 

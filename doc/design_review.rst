@@ -1,0 +1,77 @@
+Design review of athmr-afe
+==========================
+
+The plan was reviewed against the specification before design work started, by reviewers who had no part in it. Each row is a failing case that was shown by hand, the fix that the design carries, and the check that covers it. The state says whether that check runs in CI now.
+
+Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 16 13
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - A wake run that ends at 50 us takes its final value too early. With a slow time constant of 0.4 to 0.55 ms the output moves by only 5 to 10 % of its error between 25 and 50 us, so a 300 mV residual passes a 20 mV row.
+     - high
+     - The clock and the CPU pulses stop at 60 us and the run goes on to 3 ms. The final value is the mean of the last 0.1 ms, and the error is the largest distance from it after 25 us.
+     - ``wake`` and ``wake_mismatch``; ``tests/test_measure.py`` (50 mV residual reads 50 mV, settled reads under 1 mV, missing or garbled waveform fails)
+     - covered
+   * - R2
+     - Without a reset of its own, the sequencer misses a drop of en that comes within two clock cycles of the clock stopping. Ready stays high, the next wake skips preset and fast, and a railed servo capacitor holds the output at a rail for milliseconds.
+     - high
+     - en low clears every flop asynchronously, the synchroniser included, and the state leaves reset only through the synchroniser.
+     - ``logic_bench`` (en falling after the clock stops, a 0.3 us drop of en at 8 us) and ``logic_reset``
+     - RTL has the fix; the testbench and reset test are pending
+   * - R3
+     - With vc on a drain of a five-transistor OTA, vc cannot rise above about 0.44 V in slow mode at ff_hot, where one sign of the imbalance needs 0.56 V. The output walks off after the step-down.
+     - high
+     - Symmetrical OTA with a mirrored output, so vc covers 0.40 V ± 0.3 V in every mode.
+     - Block testbench of the OTA current against vc in each mode; ``wake`` with both imbalance signs
+     - block testbench covered; the wake rows run with one imbalance sign only
+   * - R4
+     - An lvt device with no gate drive leaks tens of pA to 1 nA per square at 85 °C, as much as the 1.1 nA slow tail. The slow corner rises above 1 kHz, and an lvt preset switch pulls vc by up to 22 mV.
+     - high
+     - Every device on vc or on the slow tail is standard-Vt, and the fast and mid tail copies sit behind series switches.
+     - ``highpass`` and ``wake`` at ff_hot
+     - covered
+   * - R5
+     - The noise budget had no 1/f terms. Small NMOS loads refer 3 to 34 nV/√Hz to the input at 100 kHz, and vref_srv adds about 2 nV/√Hz.
+     - high
+     - Input pair in weak inversion with at least 1000 µm² each, long loads with at least 3000 µm² and 0.3 V of overdrive, and RC filters on vref_srv and vref_brg that preset bypasses.
+     - ``noise``
+     - covered
+   * - R6
+     - With an nfet_01v8 second stage, afe_gain's first-stage drains sit 0 to 70 mV below their limit at ff_hot, and the loop gain collapses.
+     - medium
+     - nfet_01v8_lvt second stage.
+     - ``gain`` and ``function`` at ff_hot; ``stability``
+     - covered
+   * - R7
+     - A class-AB output stack needs about 1.69 V at ss_cold, more than 1.62 V, so the quiescent current and the output pole fall about 15 times.
+     - medium
+     - nfet_01v8_lvt output and class-AB control devices, for a stack of about 1.37 V.
+     - ``stability`` and ``bandwidth`` at ss_cold
+     - covered
+   * - R8
+     - The step-down budget left out Ac. 50 fC on 10 pF moves the output by 8 to 9 mV, and a 6 us mid phase does not settle a 16 to 22 us time constant.
+     - medium
+     - Under 30 fC for each step; the mid corner raised to 50 kHz and its phase lengthened to 8 us.
+     - ``wake`` at every corner and under mismatch
+     - covered
+   * - R9
+     - The simulation budget counted only the wake runs, at an unmeasured 3 minutes each.
+     - medium
+     - A budget for the whole CI pass, the CPU time of one wake run measured as soon as the circuit runs, CPU pulses with edges of a few ns, and no circuit fault aimed at the wake rows.
+     - CPU time of a wake run and the CI time, in the design notes
+     - covered
+   * - S1
+     - A beta-multiplier current turned into a voltage by the same resistor type is proportional to absolute temperature. vref_brg would move from 0.50 V at 27 °C to 0.39 V at -40 °C and 0.60 V at 85 °C, outside its 0.45 to 0.55 V window, and vref_srv would fall to 0.31 V, which runs the servo out of range near 7.6 mV of input offset.
+     - high
+     - afe_bias forms all four references from one node that adds a PNP emitter-base voltage, which falls with temperature, to the PTAT drop of a beta-multiplier copy on res_high_po, scaled by a res_high_po divider. Resistor ratios alone set the result.
+     - Goals on ``startup.vref_brg_v``, ``vref_srv_v``, ``vcm1_v`` and ``vcm2_v`` at every corner
+     - covered

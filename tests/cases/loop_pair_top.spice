@@ -1,0 +1,1 @@
+xdut 0 looppair
