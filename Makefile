@@ -21,9 +21,9 @@ build/gmid/.done: tools/gmid.py tools/kit.py
 # Sequencer as sky130_fd_sc_hd transistors
 sequencer: build/seq/afe_sequencer.spice
 
-build/seq/afe_sequencer.v: rtl/afe_sequencer.sv
+build/seq/afe_sequencer.v: rtl/afe_sequencer.sv Makefile
 	mkdir -p build/seq
-	yosys -q -l build/seq/synth.log -p "read_slang $<; synth -flatten -top afe_sequencer; \
+	yosys -q -l build/seq/synth.log -p "read_slang rtl/afe_sequencer.sv; synth -flatten -top afe_sequencer; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; \
 	  opt_clean; stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
 

@@ -11,9 +11,9 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .ic v(xdut.xanalog.vc)={servo_start*vdd}
 
 .tran 20n 3m 0 1u
+.meas tran ready_s when v(ready)='vdd/2' rise=1
 .control
 run
 wrdata wake.dat v(outp) v(outn)
-meas tran ready_us when v(ready)={vdd/2} rise=1
 .endc
 .end

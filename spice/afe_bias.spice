@@ -63,8 +63,7 @@ xcref1 vref_brg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcref2 vref_srv vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcref3 vcm2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcref4 vcm1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-.ends afe_bias
-
+* Unit resistor strings
 .subckt unit_string2 a b sub
 xu1 a m1 sub sky130_fd_pr__res_high_po w=1.41 l=31.3
 xu2 m1 b sub sky130_fd_pr__res_high_po w=1.41 l=31.3
@@ -96,3 +95,5 @@ xu10 m9 m10 sub sky130_fd_pr__res_high_po w=1.41 l=31.3
 xu11 m10 m11 sub sky130_fd_pr__res_high_po w=1.41 l=31.3
 xu12 m11 b sub sky130_fd_pr__res_high_po w=1.41 l=31.3
 .ends unit_string12
+.ends afe_bias
+

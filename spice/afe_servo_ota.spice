@@ -14,7 +14,7 @@ xinv_mid_p mid_b mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0
 xinv_mid_n mid_b mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
 
 * Reference diode, 10 uA in 48 unit fingers of 7/2
-xp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=2 nf=48 ad=97.44 as=97.44 pd=699.84 ps=699.84 $ 30 nA/um, weak inversion, so the tail copies saturate at 0.1 V
+xp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=2 nf=48 ad=97.44 as=97.44 pd=699.84 ps=699.84 $ gm/ID 17.5, pfet_01v8 L2 tt: 30 nA/um, so the tail copies saturate near 0.1 V
 
 * Fast tail, 4 unit fingers, 0.83 uA
 xpf pf ib vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
@@ -34,7 +34,7 @@ xsm tail mid_b pm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 xpd1 pd1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xpd2 pd2 ib pd1 vdd sky130_fd_pr__pfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xpd3 nb ib pd2 vdd sky130_fd_pr__pfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ 5 nA/um, weak inversion
+xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ gm/ID 25, nfet_01v8 L2 tt: 4 nA/um
 xns1 ns1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns2 ns2 nb ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns3 ns3 nb ns2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,20 +44,21 @@ xns6 ns6 nb ns5 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xns7 ns7 nb ns6 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns8 ns8 nb ns7 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns9 ps nb ns8 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsd ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 nA/um
+xpsd ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 21, pfet_01v8 L4 tt: 0.27 nA/um
 xps tail ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input pair
-xm1 d1 inp tail vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 4 nA/um in fast mode, VSG 0.97 V at ss_cold
+xm1 d1 inp tail vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ gm/ID 19, pfet_01v8 L1 tt: 4.2 nA/um in fast mode, VSG 0.98 V at ss_cold
 xm2 d2 inn tail vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 
 * Mirrors to vc
-xn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 42 nA/um in fast mode
-xn1o vc d1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn2o pa d2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp3 pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp3o vc pa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Keep these gates small. Each diode node drops about 0.17 V at the step into slow mode, and the charge of the extra PMOS node lands on vc.
+xn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 21, nfet_01v8 L2 tt: 210 nA/um in fast mode
+xn1o vc d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2o pa d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3 pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 14, pfet_01v8 L2 tt: 210 nA/um in fast mode
+xp3o vc pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Preset switch
 xpre vc preset vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

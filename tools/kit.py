@@ -58,7 +58,8 @@ def header(corner, mismatch=False):
     if spec.get("res", "nom") != "nom":
         text = text.replace("res_nom", f"res_{spec['res']}").replace("cap_nom", f"cap_{spec['cap']}")
         text = text.replace("res_typical__cap_typical", f"res_{spec['res']}__cap_{spec['cap']}")
-    return f"{text}\n.temp {spec['temp']}\n.param vdd={spec['vdd']}\n"
+    # Standard cells need a charge tolerance below their fF node charge
+    return f"{text}\n.option chgtol=1e-16\n.temp {spec['temp']}\n.param vdd={spec['vdd']}\n"
 
 
 def run(deck, folder=None, timeout=1800):

@@ -38,38 +38,37 @@ let m2 = abs(@m.xinj.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xinj.xmp2.
 let t1 = abs(@m.xinj.xpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xinj.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let t2 = abs(@m.xinj.xpt2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xinj.xpt2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let gm = deriv(idiff)
-meas dc idiff_lo_ua find idiff at=0.1
-meas dc idiff_mid_ua find idiff at=0.4
-meas dc idiff_hi_ua find idiff at=0.7
-meas dc gm_inj_ms find gm at=0.4
-meas dc gm_lo_ms find gm at=0.1
-meas dc gm_hi_ms find gm at=0.7
-let pair_margin = min(m1, m2)
-let tail_margin = min(t1, t2)
+meas dc idiff_lo find idiff at=0.1
+meas dc idiff_mid find idiff at=0.4
+meas dc idiff_hi find idiff at=0.7
+meas dc gm_inj find gm at=0.4
+let pair_margin = (m1 + m2 - abs(m1 - m2))/2
+let tail_margin = (t1 + t2 - abs(t1 - t2))/2
 meas dc pair_margin_v min pair_margin from=0.1 to=0.7
 meas dc tail_margin_v min tail_margin from=0.1 to=0.7
-meas dc isup_ua find i(vdd) at=0.4
-meas dc ioutp_ua find i(vx1) at=0.4
-wrdata inj_dc.dat idiff gm pair_margin tail_margin
-echo "servo_inj_ac = $&gm_inj_ms"
-let acv = -gm_inj_ms * 2k * 5
-echo "ac_gain = $&acv"
-let v1 = idiff_lo_ua*1e6
-let v2 = idiff_mid_ua*1e6
-let v3 = idiff_hi_ua*1e6
-let v4 = gm_inj_ms*1e3
-let v5 = -isup_ua*1e6
-echo "inj_idiff_vc010_ua = $&v1"
-echo "inj_idiff_vc040_ua = $&v2"
-echo "inj_idiff_vc070_ua = $&v3"
-echo "inj_gm_ms = $&v4"
-echo "inj_supply_ua = $&v5"
+meas dc isup find i(vdd) at=0.4
+meas dc iout_sum find i(vx1) at=0.4
+* Report in uA and mS
+let gain = -gm_inj * 2k * 5
+let low = idiff_lo*1e6
+let middle = idiff_mid*1e6
+let high = idiff_hi*1e6
+let transconductance = gm_inj*1e3
+let supply = -isup*1e6
+let output_sum = iout_sum*1e6
+echo "ac_gain = $&gain"
+echo "inj_idiff_vc010_ua = $&low"
+echo "inj_idiff_vc040_ua = $&middle"
+echo "inj_idiff_vc070_ua = $&high"
+echo "inj_gm_ms = $&transconductance"
+echo "inj_supply_ua = $&supply"
+echo "inj_output_sum_ua = $&output_sum"
 
 * Check power-down with en low
 alter ven dc=0
 alter iib dc=0
 op
-let v6 = -i(vdd)*1e6
-echo "inj_sleep_ua = $&v6"
+let sleep = -i(vdd)*1e6
+echo "inj_sleep_ua = $&sleep"
 .endc
 .end

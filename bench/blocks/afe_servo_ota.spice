@@ -45,8 +45,8 @@ cshigh vchigh 0 10p
 
 .control
 op
-let vsup = v(vdd)
-set vs = $&vsup
+let rail = v(vdd)
+set supply = $&rail
 
 * Sweep each mode: Gm at vc 0.4 V, then output current against vc at +-100 mV
 set names = ( slow mid fast )
@@ -55,26 +55,26 @@ foreach index 1 2 3
   alter vfast dc = 0
   alter vmid dc = 0
   if $index = 3
-    alter vfast dc = $vs
+    alter vfast dc = $supply
   end
   if $index = 2
-    alter vmid dc = $vs
+    alter vmid dc = $supply
   end
   alter vvc dc = 0.4
   alter vd dc = 0
   dc vd -0.2 0.2 0.001
   let iout = i(vvc)
-  let gmv = deriv(iout)
-  meas dc gm find gmv at=0
+  let slope = deriv(iout)
+  meas dc gm find slope at=0
   meas dc imax find iout at=0.2
   meas dc imin find iout at=-0.2
   meas dc isup find i(vdd) at=0
-  let g = gm*1e6
-  let t = (imax - imin)*0.5e6
-  let s = (-isup - 10e-6)*1e6
-  echo "ota_gm_us_$mode = $&g"
-  echo "ota_imax_ua_$mode = $&t"
-  echo "ota_supply_ua_$mode = $&s"
+  let transconductance = gm*1e6
+  let tail = (imax - imin)*0.5e6
+  let current = (-isup - 10e-6)*1e6
+  echo "ota_gm_us_$mode = $&transconductance"
+  echo "ota_tail_ua_$mode = $&tail"
+  echo "ota_supply_ua_$mode = $&current"
 
   alter vd dc = 0.1
   dc vvc 0 0.8 0.01
@@ -82,12 +82,12 @@ foreach index 1 2 3
   meas dc ilo find iout at=0.1
   meas dc imid find iout at=0.4
   meas dc ihi find iout at=0.7
-  let r1 = imid*1e9
-  let r2 = ilo/imid
-  let r3 = ihi/imid
-  echo "ota_source_na_vc040_$mode = $&r1"
-  echo "ota_source_ratio_vc010_$mode = $&r2"
-  echo "ota_source_ratio_vc070_$mode = $&r3"
+  let middle = imid*1e9
+  let low = ilo/imid
+  let high = ihi/imid
+  echo "ota_source_na_vc040_$mode = $&middle"
+  echo "ota_source_ratio_vc010_$mode = $&low"
+  echo "ota_source_ratio_vc070_$mode = $&high"
 
   alter vd dc = -0.1
   dc vvc 0 0.8 0.01
@@ -95,12 +95,12 @@ foreach index 1 2 3
   meas dc ilo find iout at=0.1
   meas dc imid find iout at=0.4
   meas dc ihi find iout at=0.7
-  let r1 = imid*1e9
-  let r2 = ilo/imid
-  let r3 = ihi/imid
-  echo "ota_sink_na_vc040_$mode = $&r1"
-  echo "ota_sink_ratio_vc010_$mode = $&r2"
-  echo "ota_sink_ratio_vc070_$mode = $&r3"
+  let middle = imid*1e9
+  let low = ilo/imid
+  let high = ihi/imid
+  echo "ota_sink_na_vc040_$mode = $&middle"
+  echo "ota_sink_ratio_vc010_$mode = $&low"
+  echo "ota_sink_ratio_vc070_$mode = $&high"
 end
 alter vfast dc = 0
 alter vmid dc = 0
@@ -110,10 +110,10 @@ alter vd dc = 0
 tran 10n 6u
 meas tran vclow_3us find v(vclow) at=3u
 meas tran vchigh_3us find v(vchigh) at=3u
-let e1 = (vclow_3us - 0.4)*1e3
-let e2 = (vchigh_3us - 0.4)*1e3
-echo "preset_error_mv_from_0 = $&e1"
-echo "preset_error_mv_from_vdd = $&e2"
+let from_ground = (vclow_3us - 0.4)*1e3
+let from_supply = (vchigh_3us - 0.4)*1e3
+echo "preset_error_mv_from_0 = $&from_ground"
+echo "preset_error_mv_from_vdd = $&from_supply"
 
 * Power-down with en low
 alter ven dc = 0
@@ -121,7 +121,7 @@ alter iib dc = 0
 alter iib2 dc = 0
 alter iib3 dc = 0
 op
-let sl = -i(vdd)*1e9
-echo "ota_sleep_na = $&sl"
+let sleep = -i(vdd)*1e9
+echo "ota_sleep_na = $&sleep"
 .endc
 .end

@@ -1,0 +1,45 @@
+# Design notes
+
+Each entry is a failure that was met while the design was built, with its cause and the fix that the design now carries. Figures are from the schematic unless an entry says otherwise. Block testbenches are in `bench/blocks/` and run with `tools/runblock.py`.
+
+## References and bias
+
+**References proportional to absolute temperature.** A beta-multiplier current turned into a voltage by the same resistor type is PTAT, so vref_brg would have left its 0.45 to 0.55 V window at both ends of the temperature range. `afe_bias` now forms one node, vbg, from the emitter-base voltage of a vertical PNP plus the drop of a beta-multiplier copy on res_high_po, divided by the res_high_po strings that also load it. The PTAT drop cancels the fall of the emitter-base voltage, so vbg is 1.03 V from -40 to 85 °C. The four references are taps of two strings on vbg. On `bench/blocks/afe_bias_refs.spice` vref_brg is 0.487 to 0.492 V at tt from -40 to 85 °C, 0.465 V at ss_cold and 0.516 V at ff_hot.
+
+**gm/ID lookup read the leakage branch.** Below the peak of gm/ID the drain current is set by junction leakage, so the curve folds back, and an interpolation over the whole sweep mixed both branches (a pfet_01v8_lvt appeared to need 0.03 V of VSG at ff_hot). `tools/gmid.py` now keeps only the branch above the peak.
+
+## Input stage and bridge driver
+
+**LNA CMFB offset of 30 mV.** The mirror of the CMFB output stage had unequal finger widths and drain voltages, so the narrow-width threshold shift set its ratio. Identical 2 um fingers at a 5:2 ratio bring the common-mode error to 5 to 8 mV.
+
+**LNA output resistance of 1.1 kohm at ff_hot.** With the pair's bulk on its tail and the sinks at the edge of saturation, the gain fell to 14.7 dB. The pair's bulk moved to vdd, and the sinks now run at 0.19 V of overdrive with 70 mV of source degeneration in res_high_po, which keeps them saturated and lowers their noise.
+
+**LNA bandwidth of 15 to 21 MHz.** Sinks of 700 um at L 8 add about 3 fF per um of width at the output. Returning to 560 um gives 34 MHz at ss_cold with the gain stage as load.
+
+**Input pair transconductance.** pfet_01v8_lvt reaches gm/ID of only 14 to 16 at 375 uA with about 2000 um² of gate, so 1/gm is about 190 ohm and not the planned 110 ohm. R_S/2 is 25 ohm and R_L is 2.7 kohm, and the gain tracks over corners through 1/gm following R_B.
+
+**Bridge driver supply rejection of -2 dB at 1 MHz.** The first version, a two-stage Miller amplifier with the pass gate referred to ground, let the supply reach the gate-source voltage of the pass device. A current-mirror OTA whose dominant-pole capacitor ties the pass gate to vdd gives -36 dB or better from 1 kHz to 1 MHz.
+
+## Gain stage and buffers
+
+**afe_gain output common mode 35 mV low at ss_cold.** The CMFB-driven load had 0.23 V across it against 0.79 V on its diode. A cascode copy gives the diode the same drain voltage.
+
+**afe_gain output common mode then 15 to 23 mV high.** The two CMFB pairs saw different drain voltages on their sense and reference sides. A matching diode and cascodes on both sides bring the error to 5 mV or less at every corner.
+
+**afe_gain noise of 31 nV/rtHz at its own input.** The 18 kohm input resistors alone give about 24 nV/rtHz differential. Referred to the chip input through the LNA's gain of 10 this is 3.1 nV/rtHz, against 1.6 in the plan's budget. The chip still meets its 6 nV/rtHz row (see the noise row of the results).
+
+**Buffer loop gain of only 30 dB.** The class-AB control device made the first-stage output a low-impedance node. Cascoding the output devices and removing the Miller capacitor gives 49 dB at 100 kHz.
+
+**Buffer phase margin of 40 to 53 degrees.** With a 40 uA tail the crossover sat near the pole of the PMOS output gate. A 20 uA tail gives 64 degrees or more.
+
+**Buffer offset of 10 to 33 mV.** Replica devices had unequal finger widths and drain voltages. Equal fingers and replica cascodes leave +2.4 mV at tt and +9.5 mV at ss_cold. The offset is common to both buffers, so it moves the output common mode and not the differential output.
+
+## Whole circuit
+
+**No operating point for the whole chain.** With the servo in slow mode, its output node vc is fed by nanoampere currents, and Newton's method failed from the zero start in every corner. ngspice then fell back on a pseudo-transient that stopped before the 0.4 ms servo settled, which left vc at a rail and the output 0.5 V apart. The small-signal benches now give `.nodeset v(xdut.vc)=0.5`, near the servo's balance, and Newton converges at tt and ff_hot.
+
+**Sequencer counted wrongly inside the chip.** At tt the first whole-circuit wake run reached ready at 24.5 us instead of 19.5 us, and mismatch samples between 10.5 and 34.5 us. Alone, the sequencer counted correctly. With the CPU's current pulses on the shared rail, or with a clock buffer that gave its flops sharp edges, the counter skipped and repeated states. Two causes were found. First, a plain buffer on the 5 ns bench clock kicked its own input back across the threshold and clocked the flops twice. The clock now enters through `afe_clock_rx`, a Schmitt trigger with 0.42 V of hysteresis at tt (1.10 V rising, 0.68 V falling). Second, ngspice's default charge tolerance (1e-14 C) is larger than the whole charge of a standard cell's fF nodes, so the time step ran to 0.6 ns across 50 ps edges and the simulated latches raced. `[spice] options` sets chgtol to 1e-16, after which the counter ran correctly (checked at tt with the CPU pulses on, also at reltol 1e-4). The tighter tolerance costs time, so `afe_clock_rx` also stops the sequencer's clock once ready is high, which the sequencer needs no longer.
+
+**Loop probe on a port.** A probe that breaks a net that is also a port of the block cannot read the driver side by name inside the instance. `tools/loops.py` now takes the driver side as the load side less the probe voltage.
+
+**Noise figure read from a noise plot.** ngspice's `meas` does not read the noise plot, so `bench/noise.spice` runs `.noise` at the single frequency of 100 kHz and prints that point.
