@@ -12,6 +12,8 @@ xdut vdd 0 en preset fast mid inp inn brg outp outn afe_analog
 .nodeset v(xdut.vc)=0.5
 
 .control
+* Where Newton fails, settle the slow servo by a 10 ms pseudo-transient
+optran 1 1 1 1u 10m 0
 ac dec 40 10 100meg
 let gain = db(v(outp)-v(outn))
 meas ac gain_db find gain at=100k

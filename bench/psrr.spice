@@ -11,6 +11,8 @@ xdut vdd 0 en preset fast mid inp inn brg outp outn afe_analog
 .nodeset v(xdut.vc)=0.5
 
 .control
+* Where Newton fails, settle the slow servo by a 10 ms pseudo-transient
+optran 1 1 1 1u 10m 0
 * Differential gain from the bridge
 ac dec 20 100 10meg
 let signal = db(v(outp)-v(outn))

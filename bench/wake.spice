@@ -11,9 +11,14 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .ic v(xdut.xanalog.vc)={servo_start*vdd}
 
 .tran 20n 3m 0 1u
-.meas tran ready_s when v(ready)='vdd/2' rise=1
 .control
 run
 wrdata wake.dat v(outp) v(outn)
+
+* Ready threshold at half the supply, which follows the corner
+let half = v(vdd)[0]/2
+meas tran ready_s when v(ready)=$&half rise=1
+let ready_us = ready_s*1e6
+echo "ready_us = $&ready_us"
 .endc
 .end

@@ -145,6 +145,7 @@ def deck(top, netlist, loops, active, run, header):
 {chr(10).join(params)}
 {top}
 .control
+optran 1 1 1 1u 10m 0
 ac dec 20 {loop.get('start', '10')} {loop.get('stop', '1g')}
 let vld = v({instance}.{net}_loop{tag})
 let vdrv = vld - {int(run == 'v')}

@@ -34,6 +34,18 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **Buffer offset of 10 to 33 mV.** Replica devices had unequal finger widths and drain voltages. Equal fingers and replica cascodes leave +2.4 mV at tt and +9.5 mV at ss_cold. The offset is common to both buffers, so it moves the output common mode and not the differential output.
 
+## DC servo
+
+**Charge step into slow mode of about 58 fC.** Mirrors of W/L 10/4 in the servo OTA dropped about 0.17 V of gate voltage when the tail fell 150 times, and the extra PMOS mirror on the sourcing path dumped its gate charge onto vc. The output moved 8 mV between 25 and 100 us. Mirrors of 2/2 bring the step to 4 to 8 fC on the block testbench, against the 30 fC budget.
+
+**Slow tail of 1.58 nA instead of 1.1 nA.** Series stacks of unit devices do not divide exactly, because the upper units see body effect. The divider was re-ratioed with parallel units, which divide exactly, for 1.13 nA at tt and a slow corner of 429 Hz on the block testbench.
+
+**Injection transconductance of 0.137 mS.** R_S/2 at l = 20 um was too large; l = 15.5 um gives 0.159 mS and Ac of -1.59.
+
+**Injection tail moving from 90 to 112 uA over corners.** Channel-length modulation at L = 1 um; L = 2 um and W = 300 um hold 95 to 105 uA.
+
+**Fast and mid transconductance below the plan.** The OTA's pair is in moderate inversion at 0.8 uA, so Gm_s is 7.8 uS in fast mode (12 uS planned) and 1.7 to 1.9 uS in mid mode (2 uS planned). The fast corner is 166 to 224 kHz instead of 300 kHz, which still settles in the 6 us fast phase. During preset the OTA runs on its slow tail, because a 0.85 uA tail would pull vc about 25 mV from vref_srv through the reference's source resistance.
+
 ## Whole circuit
 
 **No operating point for the whole chain.** With the servo in slow mode, its output node vc is fed by nanoampere currents, and Newton's method failed from the zero start in every corner. ngspice then fell back on a pseudo-transient that stopped before the 0.4 ms servo settled, which left vc at a rail and the output 0.5 V apart. The small-signal benches now give `.nodeset v(xdut.vc)=0.5`, near the servo's balance, and Newton converges at tt and ff_hot.
