@@ -1,9 +1,10 @@
 * Microcontroller clock, enable and CPU current
 
-* Clock and enable drivers: 100 ohm, 5 ns edges; the clock stops after clock_cycles
-vclk clk_src 0 pulse(0 {vdd} {t_clk} 5n 5n 495n 1u {clock_cycles})
+* Clock and enable drivers of a GPIO: 100 ohm, 1 ns and 2 ns edges; the clock stops after clock_cycles
+* With 5 ns edges and default tolerances the simulated flops raced, although 0.1 ns steps showed them correct.
+vclk clk_src 0 pulse(0 {vdd} {t_clk} 1n 1n 499n 1u {clock_cycles})
 rclk clk_src clk 100
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren en_src en 100
 
 * CPU draws 2 mA on every clock edge from the shared rail

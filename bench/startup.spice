@@ -32,9 +32,6 @@ wrdata startup.dat i(vprobe)
 meas tran ib_probe find i(vprobe) at=19u
 let ib_ua = ib_probe*1e6
 echo "ib_ua = $&ib_ua"
-meas tran vref_brg_v find v(vref_brg) at=19u
-meas tran vref_srv_v find v(vref_srv) at=19u
-meas tran vcm1_v find v(vcm1) at=19u
-meas tran vcm2_v find v(vcm2) at=19u
+wrdata references.dat v(vref_brg) v(vref_srv) v(vcm1) v(vcm2)
 .endc
 .end

@@ -76,6 +76,10 @@ xndb db db vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9
 xn2 cmg da vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ five fingers of the diode's two, 5 uA
 xp2 cmg ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
 
+* Miller capacitor from the sense node to the sink gates, which splits the CMFB poles
+* Without it the second pole near 300 kHz left 44 degrees of margin at ss_cold.
+xcmc cms cmg sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
 * Power-down clamps
 xcmg_off cmg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xda_off da enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -60,6 +60,13 @@ xn2o pa d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 xp3 pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 14, pfet_01v8 L2 tt: 210 nA/um in fast mode
 xp3o vc pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Supply bypass of the PMOS gates
+* The nanoampere mirrors cannot follow a supply step, so each PMOS gate is held to vdd.
+* Without these the CPU's current pulses on the shared rail moved the output by 30 mV in slow mode at ss_cold.
+xcbib vdd ib sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbps vdd ps sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcbpa vdd pa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
 * Preset switch
 xpre vc preset vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

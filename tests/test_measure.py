@@ -177,3 +177,42 @@ def test_seconds_reads_spice_suffixes():
     assert measure.seconds("3m") == pytest.approx(3e-3)
     assert measure.seconds("1meg") == pytest.approx(1e6)
     assert measure.seconds("2e-9") == pytest.approx(2e-9)
+
+
+# Reference windows
+
+def reference_wave(brg, srv):
+    time = np.linspace(0, 20e-6, 201)
+    rise = np.clip(time / 1e-6, 0, 1)
+    return time, brg * rise, srv * rise
+
+
+WINDOWS = ["--window", "vref_brg=0.45:0.55", "--window", "vref_srv=0.34:0.46"]
+
+
+def test_windows_inside_pass_and_print(tmp_path):
+    done = run("windows", write(tmp_path / "r.dat", *reference_wave(0.49, 0.40)), "vref_brg,vref_srv", *WINDOWS)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "vref_brg_v") == pytest.approx(0.49)
+    assert figure(done.stdout, "vref_srv_v") == pytest.approx(0.40)
+
+
+@pytest.mark.parametrize("brg, srv", [(0.39, 0.40), (0.60, 0.40), (0.49, 0.31), (0.49, 0.47)])
+def test_windows_outside_either_end_fail(tmp_path, brg, srv):
+    done = run("windows", write(tmp_path / "r.dat", *reference_wave(brg, srv)), "vref_brg,vref_srv", *WINDOWS)
+    assert done.returncode != 0
+
+
+def test_windows_swapped_names_fail(tmp_path):
+    done = run("windows", write(tmp_path / "r.dat", *reference_wave(0.40, 0.49)), "vref_brg,vref_srv", *WINDOWS)
+    assert done.returncode != 0
+
+
+def test_windows_missing_vector_fails(tmp_path):
+    done = run("windows", write(tmp_path / "r.dat", *reference_wave(0.49, 0.40)), "vref_brg,vref_srv,vcm1", *WINDOWS)
+    assert done.returncode != 0
+
+
+def test_windows_garbled_limit_fails(tmp_path):
+    done = run("windows", write(tmp_path / "r.dat", *reference_wave(0.49, 0.40)), "vref_brg,vref_srv", "--window", "vref_brg=0.45-0.55")
+    assert done.returncode != 0

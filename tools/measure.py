@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -84,6 +85,26 @@ def settle(time, signal, start, band, final_window):
     return float(last - start), final
 
 
+def windows(values, limits):
+    """Names of the values outside their (low, high) windows; a missing value is outside."""
+    outside = []
+    for name, (low, high) in limits.items():
+        if name not in values or not low <= values[name] <= high:
+            outside.append(name)
+    return outside
+
+
+def window_arguments(texts):
+    """NAME=LOW:HIGH pairs."""
+    limits = {}
+    for text in texts:
+        match = re.fullmatch(r"(\w+)=([-+0-9.eE]+):([-+0-9.eE]+)", text)
+        if not match:
+            raise MeasureError(f"window {text!r} is not NAME=LOW:HIGH")
+        limits[match[1]] = (float(match[2]), float(match[3]))
+    return limits
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="figure", required=True)
@@ -102,6 +123,10 @@ def main(argv=None):
     startup.add_argument("--enable", required=True)
     startup.add_argument("--band", type=float, default=0.05)
     startup.add_argument("--final", default="1u")
+    check = sub.add_parser("windows", help="final values of several nodes against their windows")
+    check.add_argument("file")
+    check.add_argument("names", help="comma-separated names of the vectors in the file, in order")
+    check.add_argument("--window", action="append", default=[], help="NAME=LOW:HIGH")
     args = parser.parse_args(argv)
 
     try:
@@ -120,6 +145,15 @@ def main(argv=None):
             print(f"tone_in_mv = {source * 1e3:.5f}")
             print(f"tone_out_mv = {output * 1e3:.4f}")
             print(f"gain_db = {20 * math.log10(output / source):.4f}")
+        elif args.figure == "windows":
+            names = args.names.split(",")
+            limits = window_arguments(args.window)
+            time, vectors = load(args.file, len(names))
+            finals = {name: float(vector[-1]) for name, vector in zip(names, vectors)}
+            for name, value in finals.items():
+                print(f"{name}_v = {value:.5f}")
+            if outside := windows(finals, limits):
+                raise MeasureError("outside their windows: " + ", ".join(f"{name} {finals.get(name, float('nan')):.4f} V" for name in outside))
         else:
             time, (value,) = load(args.file, 1)
             delay, final = settle(time, value, seconds(args.enable), args.band, seconds(args.final))

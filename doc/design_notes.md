@@ -52,6 +52,10 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **Sequencer counted wrongly inside the chip.** At tt the first whole-circuit wake run reached ready at 24.5 us instead of 19.5 us, and mismatch samples between 10.5 and 34.5 us. Alone, the sequencer counted correctly. With the CPU's current pulses on the shared rail, or with a clock buffer that gave its flops sharp edges, the counter skipped and repeated states. Two causes were found. First, a plain buffer on the 5 ns bench clock kicked its own input back across the threshold and clocked the flops twice. The clock now enters through `afe_clock_rx`, a Schmitt trigger with 0.42 V of hysteresis at tt (1.10 V rising, 0.68 V falling). Second, ngspice's default charge tolerance (1e-14 C) is larger than the whole charge of a standard cell's fF nodes, so the time step ran to 0.6 ns across 50 ps edges and the simulated latches raced. `[spice] options` sets chgtol to 1e-16, after which the counter ran correctly (checked at tt with the CPU pulses on, also at reltol 1e-4). The tighter tolerance costs time, so `afe_clock_rx` also stops the sequencer's clock once ready is high, which the sequencer needs no longer.
 
+**LNA CMFB phase margin of 44 degrees at ss_cold.** In the whole chain the LNA's CMFB loop had a second pole near 300 kHz, below its 2 MHz crossover, and the phase sat at -135 degrees up to 3 MHz. More capacitance on the sink gates only lowered the crossover onto the same plateau (41 degrees with 5.4 pF). A 450 fF Miller capacitor from the sense node cms to the sink gates cmg splits the two poles, for 55 to 56 degrees at every corner (tools/loops.py on the schematic).
+
+**Output drift of 30 mV in slow mode at ss_cold.** The first whole-circuit wake runs met the row at tt (15.6 mV) but missed it at ss_cold (33.4 mV) and ff_hot (20.7 mV). The output rose for as long as the CPU's current pulses ran and fell back with the slow time constant once they stopped at 60 us. The servo OTA's PMOS mirror gates carry nanoamperes and cannot follow a 20 ns step of the rail, so each pulse moved their source-gate voltage and the mirrors rectified it into a net current on vc. MIM capacitors from each PMOS gate of the OTA (ib, ps, pa) to vdd make the gates follow the rail; the same ss_cold wake run then gave 0.9 mV.
+
 **Loop probe on a port.** A probe that breaks a net that is also a port of the block cannot read the driver side by name inside the instance. `tools/loops.py` now takes the driver side as the load side less the probe voltage.
 
 **Noise figure read from a noise plot.** ngspice's `meas` does not read the noise plot, so `bench/noise.spice` runs `.noise` at the single frequency of 100 kHz and prints that point.
