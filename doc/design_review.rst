@@ -31,8 +31,8 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - With vc on a drain of a five-transistor OTA, vc cannot rise above about 0.44 V in slow mode at ff_hot, where one sign of the imbalance needs 0.56 V. The output walks off after the step-down.
      - high
      - Symmetrical OTA with a mirrored output, so vc covers 0.40 V ± 0.3 V in every mode.
-     - Block testbench of the OTA current against vc in each mode; ``wake`` with both imbalance signs
-     - block testbench covered; the wake rows run with one imbalance sign only
+     - Block testbench of the OTA current against vc in each mode (``bench/blocks/afe_servo_ota.spice``); ``wake`` with both imbalance signs
+     - block testbench run at every corner; both imbalance signs run on the servo block testbench with stand-ins, while the wake rows run with one sign only
    * - R4
      - An lvt device with no gate drive leaks tens of pA to 1 nA per square at 85 °C, as much as the 1.1 nA slow tail. The slow corner rises above 1 kHz, and an lvt preset switch pulls vc by up to 22 mV.
      - high
@@ -73,5 +73,5 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - A beta-multiplier current turned into a voltage by the same resistor type is proportional to absolute temperature. vref_brg would move from 0.50 V at 27 °C to 0.39 V at -40 °C and 0.60 V at 85 °C, outside its 0.45 to 0.55 V window, and vref_srv would fall to 0.31 V, which runs the servo out of range near 7.6 mV of input offset.
      - high
      - afe_bias forms all four references from one node that adds a PNP emitter-base voltage, which falls with temperature, to the PTAT drop of a beta-multiplier copy on res_high_po, scaled by a res_high_po divider. Resistor ratios alone set the result.
-     - Goals on ``startup.vref_brg_v``, ``vref_srv_v``, ``vcm1_v`` and ``vcm2_v`` at every corner
+     - ``startup``, whose bench fails at any corner where vref_brg or vcm2 leaves 0.45 to 0.55 V, or vref_srv or vcm1 leaves 0.34 to 0.46 V
      - covered

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -30,13 +31,14 @@ def compose(name, corner, params):
 
 
 def simulate(name, corner, folder, params=None):
-    start = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
     print(f"demo: running {name} at {corner} in {folder}", flush=True)
     log = kit.run(compose(name, corner, params or {}), folder, timeout=3600)
-    used = time.time() - wall
-    print(f"demo: {name} took {used:.0f} s", flush=True)
-    return log, used, start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"demo: {name} took {used:.0f} s of CPU time, {time.time() - wall:.0f} s of wall time", flush=True)
+    return log, used
 
 
 def plot_wake(path, picture, title):
@@ -100,10 +102,10 @@ def main():
 
     # Wake-up with the servo capacitor discharged or at the opposite rail
     folder = out / "wake"
-    _, used, _ = simulate("wake", args.corner, folder, {"servo_start": args.servo_start})
+    _, used = simulate("wake", args.corner, folder, {"servo_start": args.servo_start})
     time_s, (outp, outn) = measure.load(folder / "wake.dat", 2)
     error, final = measure.wake_error(time_s, outp - outn, 26e-6, 0.1e-3)
-    print(f"wake.error_mv = {error * 1e3:.3f}  final {final * 1e3:.2f} mV  (schematic, {args.corner}, servo_start {args.servo_start}, {used:.0f} s)")
+    print(f"wake.error_mv = {error * 1e3:.3f}  final {final * 1e3:.2f} mV  (schematic, {args.corner}, servo_start {args.servo_start}, {used:.0f} s of CPU time)")
     plot_wake(folder / "wake.dat", out / "wake.png",
               f"Wake-up at {args.corner}, servo_start {args.servo_start}: error {error * 1e3:.2f} mV after 25 us (schematic, make demo)")
     print(f"demo: plots {out / 'read.png'} and {out / 'wake.png'}")

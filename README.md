@@ -39,7 +39,40 @@ The sequencer starts on en and runs from the microcontroller's 1 MHz clock. Pres
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: no block is drawn yet, so no row has been judged on an extracted layout, although several rows of the specification ask for it. The figures come from `signoff run signoff/afe.toml` (the run of `make test`), unless a row says otherwise. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C) and ff_hot (ff, 1.98 V, 85 °C), unless its limit names one corner. The worst figure and its corner are given.
+
+| Row | Limit | Figure | Where | Source | State |
+|---|---|---|---|---|---|
+| gain | 32.5 to 35.5 dB | 34.09 to 34.76 dB | ff_hot, tt | schematic | met |
+| bandwidth | at least 2 MHz | 7.61 MHz | ss_cold | schematic | met |
+| highpass | at most 1000 Hz | 622 Hz | ff_hot | schematic | met |
+| noise | at most 6 nV/√Hz | 5.38 nV/√Hz | tt | schematic | met |
+| psrr | at least 40 dB | 51.7 dB | ss_cold | schematic | met |
+| psrr_mismatch | at least 40 dB | 53.3 dB | tt, 20 samples | schematic | met |
+| wake | at most 20 mV | 35.3 mV | ss_cold, servo capacitor at the opposite rail | schematic | missed, pending |
+| wake_mismatch | at most 20 mV | 38.4 mV | tt, servo capacitor at the opposite rail, 10 samples | schematic | missed, pending |
+| active_current | at most 3.2 mA | 1.90 mA | tt | schematic | met |
+| sleep_current | at most 1 uA | 0.0057 uA | tt | schematic | met |
+| function_tt | 32.5 to 35.5 dB | 34.76 dB | tt | schematic | met |
+| function | 32.5 to 35.5 dB | 34.08 to 34.76 dB | ff_hot, tt | schematic | met |
+| stability | at least 45° | 55.4° (LNA CMFB) | ss_cold | schematic | met |
+| startup | at most 5 us | 0.21 us | ss_cold | schematic | met |
+| model_agreement | at most 0.5 dB | not measured | | model | pending: the model is not built |
+| snr (stretch) | at least 40 dB | not measured | | model | pending: the model is not built |
+| logic_bench | 0 failures | not measured | | RTL | pending: the testbench is not built |
+| logic_reset | 0 unknown outputs | not measured | | RTL | pending: the reset test is not built |
+| flow_setup, flow_hold | at least 0 ns | not measured | | routed netlist | pending: the flow is not built |
+| flow_route | 0 violations | not measured | | routed netlist | pending: the flow is not built |
+
+The startup bench also holds the four references to their windows at every corner. vref_brg is 0.465 V at ss_cold, 0.492 V at tt and 0.516 V at ff_hot (window 0.45 to 0.55 V), and vref_srv is 0.381, 0.402 and 0.422 V (window 0.34 to 0.46 V).
+
+`make demo` runs the wake and read benches alone at tt. Its plots are kept in `doc/plots/` (schematic, tt, `make demo`):
+
+![Wake-up at tt](doc/plots/wake_tt.png)
+
+![Tone read at tt](doc/plots/read_tt.png)
+
+The gm/ID curves that the devices were sized from are in `doc/plots/gmid.png` (schematic, `tools/gmid.py`).
 
 ## Getting started
 

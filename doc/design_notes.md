@@ -50,7 +50,12 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **No operating point for the whole chain.** With the servo in slow mode, its output node vc is fed by nanoampere currents, and Newton's method failed from the zero start in every corner. ngspice then fell back on a pseudo-transient that stopped before the 0.4 ms servo settled, which left vc at a rail and the output 0.5 V apart. The small-signal benches now give `.nodeset v(xdut.vc)=0.5`, near the servo's balance, and Newton converges at tt and ff_hot.
 
-**Sequencer counted wrongly inside the chip.** At tt the first whole-circuit wake run reached ready at 24.5 us instead of 19.5 us, and mismatch samples between 10.5 and 34.5 us. Alone, the sequencer counted correctly. With the CPU's current pulses on the shared rail, or with a clock buffer that gave its flops sharp edges, the counter skipped and repeated states. Two causes were found. First, a plain buffer on the 5 ns bench clock kicked its own input back across the threshold and clocked the flops twice. The clock now enters through `afe_clock_rx`, a Schmitt trigger with 0.42 V of hysteresis at tt (1.10 V rising, 0.68 V falling). Second, ngspice's default charge tolerance (1e-14 C) is larger than the whole charge of a standard cell's fF nodes, so the time step ran to 0.6 ns across 50 ps edges and the simulated latches raced. `[spice] options` sets chgtol to 1e-16, after which the counter ran correctly (checked at tt with the CPU pulses on, also at reltol 1e-4). The tighter tolerance costs time, so `afe_clock_rx` also stops the sequencer's clock once ready is high, which the sequencer needs no longer.
+**Sequencer counted wrongly inside the chip.** At tt the first whole-circuit wake run reached ready at 24.5 us instead of 19.5 us, and mismatch samples anywhere from 10.5 to 34.5 us. Two mismatch samples then never acquired the offset (466 and 282 mV), because the sequencer had skipped the fast and mid phases. Alone, the sequencer counted correctly. In the chip, with 5 ns clock edges, the counter skipped and repeated states at both clock edges. Three findings came out of it.
+
+- A plain clock buffer on a 5 ns edge kicked its own input back across the threshold. The clock now enters through `afe_clock_rx`, a Schmitt trigger with 0.42 V of hysteresis at tt (1.10 V rising, 0.68 V falling), which also stops the sequencer's clock once ready is high.
+- ngspice's default charge tolerance (1e-14 C) is larger than the whole charge of a standard cell's fF nodes, so its time step ran to 0.6 ns across 50 ps edges. `[spice] options` sets chgtol to 1e-16.
+- With those two fixes the counter still raced at ss_cold with 5 ns clock edges, yet counted correctly in the same run with a 0.1 ns maximum step, so the remaining fault is the simulator's, not the circuit's. The testbench clock now has the 1 ns edges of a GPIO driver, and the counter was then correct at ss_cold and ff_hot, with and without the CPU pulses. The 0.1 ns run of 4.6 us took 14 minutes, which rules it out for CI.
+- The wake bench at tt with the servo capacitor discharged still reached ready at 23.5 us. Its maximum step of 1 us lets the simulator stride across the quiet half-period and land badly on the next edge; the same 30 us run with a 50 ns maximum step reached ready at 19.5 us. A maximum step of 50 ns over 3 ms is too slow, so `bench/mcu.inc` holds a marker source with 50 ns pulses for as long as the clock runs, whose breakpoints bound the step in the same way (ready at 19.5 us) and leave the quiet tail free.
 
 **LNA CMFB phase margin of 44 degrees at ss_cold.** In the whole chain the LNA's CMFB loop had a second pole near 300 kHz, below its 2 MHz crossover, and the phase sat at -135 degrees up to 3 MHz. More capacitance on the sink gates only lowered the crossover onto the same plateau (41 degrees with 5.4 pF). A 450 fF Miller capacitor from the sense node cms to the sink gates cmg splits the two poles, for 55 to 56 degrees at every corner (tools/loops.py on the schematic).
 
@@ -59,3 +64,14 @@ Each entry is a failure that was met while the design was built, with its cause 
 **Loop probe on a port.** A probe that breaks a net that is also a port of the block cannot read the driver side by name inside the instance. `tools/loops.py` now takes the driver side as the load side less the probe voltage.
 
 **Noise figure read from a noise plot.** ngspice's `meas` does not read the noise plot, so `bench/noise.spice` runs `.noise` at the single frequency of 100 kHz and prints that point.
+
+## Wake row, recorded attempts
+
+The wake row is the main figure and is not met yet. Each attempt below is a whole `signoff run` on the schematic.
+
+| Attempt | Change | tt, servo_start 0 / 1 | ss_cold, 0 / 1 | ff_hot, 0 / 1 | Mismatch, worst |
+|---|---|---|---|---|---|
+| 1 | First cut, 5 ns clock edges | 15.6 / 5.9 mV | 33.4 / 11.9 mV | 20.7 / 9.8 mV | 466 mV, sequencer skipped fast and mid |
+| 2 | Servo OTA gates bypassed to vdd, clock receiver, 1 ns clock edges | 11.8 / 31.5 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | 513 mV, sequencer skipped fast and mid; 38 mV with correct timing |
+
+In attempt 2 the bypass capacitors removed the drift during the CPU pulses with the servo capacitor discharged, but with the capacitor at the opposite rail the error grew to 30 to 38 mV in every corner and sample whose sequencer timing was right. A likely cause, not yet shown by simulation, is that the capacitors on ps and pa, nodes that carry about 1 nA in slow mode, take hundreds of microseconds to slew after the step into slow mode, so that the slow tail and the output mirror are wrong for that time. The next attempt should keep the bypass on ib only and give ps and pa a lower impedance, for example a larger slow-mode current in the mirror diodes than in the tail.
