@@ -20,7 +20,7 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - high
      - The clock and the CPU pulses stop at 60 us and the run goes on to 3 ms. The final value is the mean of the last 0.1 ms, and the error is the largest distance from it after 25 us.
      - ``wake`` and ``wake_mismatch``; ``tests/test_measure.py`` (50 mV residual reads 50 mV, settled reads under 1 mV, missing or garbled waveform fails)
-     - covered
+     - covered; the rows themselves are missed and pending
    * - R2
      - Without a reset of its own, the sequencer misses a drop of en that comes within two clock cycles of the clock stopping. Ready stays high, the next wake skips preset and fast, and a railed servo capacitor holds the output at a rail for milliseconds.
      - high
@@ -62,13 +62,13 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - medium
      - Under 30 fC for each step; the mid corner raised to 50 kHz and its phase lengthened to 8 us.
      - ``wake`` at every corner and under mismatch
-     - covered
+     - runs in CI; the charge step into slow mode is 4 to 8 fC on the servo block testbench, but both wake rows are missed and pending
    * - R9
      - The simulation budget counted only the wake runs, at an unmeasured 3 minutes each.
      - medium
      - A budget for the whole CI pass, the CPU time of one wake run measured as soon as the circuit runs, CPU pulses with edges of a few ns, and no circuit fault aimed at the wake rows.
      - CPU time of a wake run and the CI time, in the design notes
-     - covered
+     - recorded; a wake run takes 399 s of CPU time against the planned 240 s, and a CI pass about 90 minutes against the 30-minute aim
    * - S1
      - A beta-multiplier current turned into a voltage by the same resistor type is proportional to absolute temperature. vref_brg would move from 0.50 V at 27 °C to 0.39 V at -40 °C and 0.60 V at 85 °C, outside its 0.45 to 0.55 V window, and vref_srv would fall to 0.31 V, which runs the servo out of range near 7.6 mV of input offset.
      - high

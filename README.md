@@ -66,9 +66,13 @@ Every figure below is from the schematic: no block is drawn yet, so no row has b
 
 The startup bench also holds the four references to their windows at every corner. vref_brg is 0.465 V at ss_cold, 0.492 V at tt and 0.516 V at ff_hot (window 0.45 to 0.55 V), and vref_srv is 0.381, 0.402 and 0.422 V (window 0.34 to 0.46 V).
 
-`make demo` runs the wake and read benches alone at tt. Its plots are kept in `doc/plots/` (schematic, tt, `make demo`):
+The wake-up at tt from the `.ci/run` pass, with the servo capacitor discharged and at the opposite rail (schematic). The second case shows the slow-mode drift that misses the wake row:
 
-![Wake-up at tt](doc/plots/wake_tt.png)
+![Wake-up at tt, servo capacitor discharged](doc/plots/wake_tt.png)
+
+![Wake-up at tt, servo capacitor at the opposite rail](doc/plots/wake_tt_opposite_rail.png)
+
+`make demo` runs the wake and read benches alone at tt and writes the same plots under `build/demo/`. The tone read below is from `make demo` (schematic, tt):
 
 ![Tone read at tt](doc/plots/read_tt.png)
 

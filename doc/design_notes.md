@@ -65,6 +65,10 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **Noise figure read from a noise plot.** ngspice's `meas` does not read the noise plot, so `bench/noise.spice` runs `.noise` at the single frequency of 100 kHz and prints that point.
 
+## Simulation time
+
+One wake run at tt (3 ms, about 580 MOSFET instances: 200 in the analog blocks, many of them with tens of fingers, and 380 in the sequencer's cells) took 399 s of CPU time in `make demo`, measured from ngspice's own process while eight runs of `signoff run` shared the machine. That is over the plan's 4 minutes. Most of the steps fall in the first 60 us, where the clock, the CPU's current pulses and the rail's LC ringing set the step. The read run (100 us) took 378 s. The whole `signoff run signoff/afe.toml` took 35 to 39 minutes on 8 cores (attempts 1 and 2 below), over the 30-minute aim, with the 26 wake runs as the largest part. The step marker of attempt 3 made each wake run take about 19 minutes with eight in parallel, so a whole `.ci/run` takes about 90 minutes. Stopping the marker once ready is asserted (19.5 us), rather than with the clock at 60 us, is the first step to bring that back.
+
 ## Wake row, recorded attempts
 
 The wake row is the main figure and is not met yet. Each attempt below is a whole `signoff run` on the schematic.
@@ -73,5 +77,6 @@ The wake row is the main figure and is not met yet. Each attempt below is a whol
 |---|---|---|---|---|---|
 | 1 | First cut, 5 ns clock edges | 15.6 / 5.9 mV | 33.4 / 11.9 mV | 20.7 / 9.8 mV | 466 mV, sequencer skipped fast and mid |
 | 2 | Servo OTA gates bypassed to vdd, clock receiver, 1 ns clock edges | 11.8 / 31.5 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | 513 mV, sequencer skipped fast and mid; 38 mV with correct timing |
+| 3 | 50 ns step marker while the clock runs | 9.7 / 31.6 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | see the CI log; the sequencer reached ready at 19.5 us in every run read |
 
-In attempt 2 the bypass capacitors removed the drift during the CPU pulses with the servo capacitor discharged, but with the capacitor at the opposite rail the error grew to 30 to 38 mV in every corner and sample whose sequencer timing was right. A likely cause, not yet shown by simulation, is that the capacitors on ps and pa, nodes that carry about 1 nA in slow mode, take hundreds of microseconds to slew after the step into slow mode, so that the slow tail and the output mirror are wrong for that time. The next attempt should keep the bypass on ib only and give ps and pa a lower impedance, for example a larger slow-mode current in the mirror diodes than in the tail.
+In attempt 2 the bypass capacitors removed the drift during the CPU pulses with the servo capacitor discharged, but with the capacitor at the opposite rail the error grew to 30 to 38 mV in every corner and sample whose sequencer timing was right. The plot `doc/plots/wake_tt_opposite_rail.png` shows the output falling from -5 mV at 20 us to about -35 mV at 300 us before it returns. A likely cause, not yet shown by simulation, is that the preset swing of vc from the rail couples into pa through the gate-drain capacitance of the output mirror, and that the capacitors on ps and pa, nodes that carry about 1 nA in slow mode, take hundreds of microseconds to slew after the step into slow mode, so that the slow tail and the output mirror are wrong for that time. The next attempt should keep the bypass on ib only and give ps and pa a lower impedance, for example a larger slow-mode current in the mirror diodes than in the tail.
