@@ -50,7 +50,7 @@ Every figure below is from the schematic: no block is drawn yet, so no row has b
 | psrr | at least 40 dB | 51.7 dB | ss_cold | schematic | met |
 | psrr_mismatch | at least 40 dB | 53.3 dB | tt, 20 samples | schematic | met |
 | wake | at most 20 mV | 35.3 mV | ss_cold, servo capacitor at the opposite rail | schematic | missed, pending |
-| wake_mismatch | at most 20 mV | 38.4 mV | tt, servo capacitor at the opposite rail, 10 samples | schematic | missed, pending |
+| wake_mismatch | at most 20 mV | 38.4 mV (3.3 to 17.1 mV with the capacitor discharged) | tt, servo capacitor at the opposite rail | schematic | missed, pending |
 | active_current | at most 3.2 mA | 1.90 mA | tt | schematic | met |
 | sleep_current | at most 1 uA | 0.0057 uA | tt | schematic | met |
 | function_tt | 32.5 to 35.5 dB | 34.76 dB | tt | schematic | met |

@@ -77,6 +77,6 @@ The wake row is the main figure and is not met yet. Each attempt below is a whol
 |---|---|---|---|---|---|
 | 1 | First cut, 5 ns clock edges | 15.6 / 5.9 mV | 33.4 / 11.9 mV | 20.7 / 9.8 mV | 466 mV, sequencer skipped fast and mid |
 | 2 | Servo OTA gates bypassed to vdd, clock receiver, 1 ns clock edges | 11.8 / 31.5 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | 513 mV, sequencer skipped fast and mid; 38 mV with correct timing |
-| 3 | 50 ns step marker while the clock runs | 9.7 / 31.6 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | see the CI log; the sequencer reached ready at 19.5 us in every run read |
+| 3 | 50 ns step marker while the clock runs | 9.7 / 31.6 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | 17.1 mV discharged, 38.4 mV at the opposite rail; ready at 19.5 us in every run |
 
 In attempt 2 the bypass capacitors removed the drift during the CPU pulses with the servo capacitor discharged, but with the capacitor at the opposite rail the error grew to 30 to 38 mV in every corner and sample whose sequencer timing was right. The plot `doc/plots/wake_tt_opposite_rail.png` shows the output falling from -5 mV at 20 us to about -35 mV at 300 us before it returns. A likely cause, not yet shown by simulation, is that the preset swing of vc from the rail couples into pa through the gate-drain capacitance of the output mirror, and that the capacitors on ps and pa, nodes that carry about 1 nA in slow mode, take hundreds of microseconds to slew after the step into slow mode, so that the slow tail and the output mirror are wrong for that time. The next attempt should keep the bypass on ib only and give ps and pa a lower impedance, for example a larger slow-mode current in the mirror diodes than in the tail.
