@@ -68,7 +68,7 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - medium
      - A budget for the whole CI pass, the CPU time of one wake run measured as soon as the circuit runs, CPU pulses with edges of a few ns, and no circuit fault aimed at the wake rows.
      - CPU time of a wake run and the CI time, in the design notes
-     - recorded; a wake run takes 399 s of CPU time against the planned 240 s, and a CI pass about 90 minutes against the 30-minute aim
+     - recorded; a wake run takes 399 s of CPU time against the planned 240 s, and the CI pass in a fresh clone 67 minutes against the 30-minute aim
    * - S1
      - A beta-multiplier current turned into a voltage by the same resistor type is proportional to absolute temperature. vref_brg would move from 0.50 V at 27 °C to 0.39 V at -40 °C and 0.60 V at 85 °C, outside its 0.45 to 0.55 V window, and vref_srv would fall to 0.31 V, which runs the servo out of range near 7.6 mV of input offset.
      - high

@@ -67,7 +67,7 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 ## Simulation time
 
-One wake run at tt (3 ms, about 580 MOSFET instances: 200 in the analog blocks, many of them with tens of fingers, and 380 in the sequencer's cells) took 399 s of CPU time in `make demo`, measured from ngspice's own process while eight runs of `signoff run` shared the machine. That is over the plan's 4 minutes. Most of the steps fall in the first 60 us, where the clock, the CPU's current pulses and the rail's LC ringing set the step. The read run (100 us) took 378 s. The whole `signoff run signoff/afe.toml` took 35 to 39 minutes on 8 cores (attempts 1 and 2 below), over the 30-minute aim, with the 26 wake runs as the largest part. The step marker of attempt 3 made each wake run take about 19 minutes with eight in parallel, so a whole `.ci/run` takes about 90 minutes. Stopping the marker once ready is asserted (19.5 us), rather than with the clock at 60 us, is the first step to bring that back.
+One wake run at tt (3 ms, about 580 MOSFET instances: 200 in the analog blocks, many of them with tens of fingers, and 380 in the sequencer's cells) took 399 s of CPU time in `make demo`, measured from ngspice's own process while eight runs of `signoff run` shared the machine. That is over the plan's 4 minutes. Most of the steps fall in the first 60 us, where the clock, the CPU's current pulses and the rail's LC ringing set the step. The read run (100 us) took 378 s. The whole `signoff run signoff/afe.toml` took 35 to 39 minutes on 8 cores (attempts 1 and 2 below), over the 30-minute aim, with the 26 wake runs as the largest part. The step marker of attempt 3 made each wake run take about 19 minutes with eight in parallel, so the whole `.ci/run` in a fresh clone took 67 minutes (4,025 s for the tests and the sign-off). Stopping the marker once ready is asserted (19.5 us), rather than with the clock at 60 us, is the first step to bring that back.
 
 ## Wake row, recorded attempts
 
