@@ -5,11 +5,18 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
 
-.PHONY: all build gmid sequencer demo test unit signoff clean
+.PHONY: all deps build gmid sequencer layout plots demo test unit signoff crossings clean
 
 all: build
 
-build: gmid sequencer
+build: deps gmid sequencer layout
+
+# Python packages that the scripts import, installed once for each change of the list
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 # gm/ID tables for sizing
 gmid: build/gmid/.done
@@ -30,9 +37,31 @@ build/seq/afe_sequencer.v: rtl/afe_sequencer.sv Makefile
 build/seq/afe_sequencer.spice: build/seq/afe_sequencer.v tools/seq2spice.py
 	$(PYTHON) tools/seq2spice.py $< $@
 
+# Drawn blocks, and the layout plots in doc/plots
+layout: build/layout/afe_lna.gds build/layout/afe_servo_ota.gds
+
+build/layout/afe_lna.gds: layout/afe_lna.py layout/sky130.py
+	$(PYTHON) layout/afe_lna.py $@
+
+build/layout/afe_servo_ota.gds: layout/afe_servo_ota.py layout/sky130.py
+	$(PYTHON) layout/afe_servo_ota.py $@
+
+plots: doc/plots/afe_lna_layout.png doc/plots/afe_servo_ota_layout.png
+
+doc/plots/afe_lna_layout.png: build/layout/afe_lna.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
+doc/plots/afe_servo_ota_layout.png: build/layout/afe_servo_ota.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
 # Main job: wake-up and tone read at tt, with plots
 demo: build
 	$(PYTHON) tools/demo.py --corner tt --out build/demo
+
+# Crossed corners of process, supply, temperature and passives, written to doc/crossings.csv
+# (CROSSINGS_ARGS="--skip-wake" leaves out the 24 wake runs, "--jobs 8" uses more cores)
+crossings: deps sequencer
+	$(PYTHON) tools/crossings.py $(CROSSINGS_ARGS)
 
 # Project tests, then the whole sign-off
 test: build unit signoff

@@ -5,7 +5,7 @@
 .param imbalance=0.01 bridge_noise=1
 
 vsig inp bp dc 0 ac 1
-xdut vdd 0 en preset fast mid inp inn brg outp outn afe_analog
+xdut vdd 0 en preset fast mid settle inp inn brg outp outn afe_analog
 
 * Start the servo near its balance, since Newton cannot find it from zero
 .nodeset v(xdut.vc)=0.5

@@ -4,3 +4,4 @@ ren en_src en 1k
 rpreset preset 0 10k
 rfast fast 0 10k
 rmid mid 0 10k
+rsettle settle 0 10k

@@ -25,6 +25,9 @@ cl4 vref_brg 0 0.3p
 
 xdut vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg afe_bias
 
+* Gear integration, because the trapezoidal rule leaves the probe current ringing from step to step by
+* 5 to 10% once the LNA reference has switched on, while every node voltage has settled
+.option method=gear
 .tran 5n 20u
 .control
 run

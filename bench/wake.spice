@@ -2,7 +2,7 @@
 .include ../spice/afe_core.spice
 .include board.inc
 .include mcu.inc
-.param imbalance=0.01 bridge_noise=1 servo_start=0 t_en=1u t_clk=1.5u clock_cycles=60
+.param imbalance=0.01 bridge_noise=1 servo_start=0 t_en=1u t_clk=1.5u clock_cycles=60 t_marker=24.5u
 
 vsig inp bp dc 0
 xdut vdd 0 clk en inp inn brg outp outn ready afe_core
@@ -10,15 +10,26 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 * Servo capacitor discharged, or at the opposite rail
 .ic v(xdut.xanalog.vc)={servo_start*vdd}
 
-.tran 20n 3m 0 1u
+* Past the clock and the CPU pulses at 60 us the output moves with the 0.4 ms servo time
+* constant, so a 5 us maximum step is ample there; the pulses' breakpoints bound it before.
+.tran 20n 3m 0 5u
 .control
+save outp outn ready vdd xdut.xanalog.vc
 run
 wrdata wake.dat v(outp) v(outn)
+wrdata servo.dat v(xdut.xanalog.vc)
 
 * Ready threshold at half the supply, which follows the corner
 let half = v(vdd)[0]/2
 meas tran ready_s when v(ready)=$&half rise=1
 let ready_us = ready_s*1e6
 echo "ready_us = $&ready_us"
+
+* Stop on a sequencer that did not count 18 cycles from the first clock edge, since the error
+* figure of such a run says nothing about the servo
+if ready_us < 19 or ready_us > 20.6
+  echo "Error: ready at $&ready_us us, not at 19.5 us"
+  quit 1
+end
 .endc
 .end

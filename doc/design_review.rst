@@ -3,7 +3,7 @@ Design review of athmr-afe
 
 The plan was reviewed against the specification before design work started, by reviewers who had no part in it. Each row is a failing case that was shown by hand, the fix that the design carries, and the check that covers it. The state says whether that check runs in CI now.
 
-Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``).
+Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``).
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +75,45 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - afe_bias forms all four references from one node that adds a PNP emitter-base voltage, which falls with temperature, to the PTAT drop of a beta-multiplier copy on res_high_po, scaled by a res_high_po divider. Resistor ratios alone set the result.
      - ``startup``, whose bench fails at any corner where vref_brg or vcm2 leaves 0.45 to 0.55 V, or vref_srv or vcm1 leaves 0.34 to 0.46 V
      - covered
+   * - W1
+     - The slow tail did not run at the step into slow mode. Power-down held the OTA's node ps at vdd, and only the 1.1 nA slow current discharged its 0.7 pF, so ps reached its operating point near 400 us and the servo ran open loop after ready.
+     - high
+     - No bypass capacitor on a nanoampere node. One small mirror ps carries the mid and slow tails, with a 0.15 uA keeper during fast and mid, so ps moves only 0.17 V at the step. The divider's top node is held at vss during preset, which empties the inner nodes that the enable step charged.
+     - ``bench/blocks/afe_servo_step.spice`` (tail current 5 us after the step as a share of its settled value, at tt, ss_cold and ff_hot, from both vc starts, with the CPU pulses on the rail); ``wake``
+     - covered
+   * - W2
+     - The 0.46 pF bypass capacitor on pa sat on the sourcing path alone and sent about 90 fC onto the servo capacitor at the step into slow mode.
+     - high
+     - The capacitor is removed, and pa holds only two 2/2 gates.
+     - Charge onto Cs at each step on ``bench/blocks/afe_servo_step.spice``, read 50 us after the step into slow mode
+     - covered; 8.2 to 11.3 fC against 30 fC
+   * - W3
+     - Preset ended before the reference taps settled, and the 15 us filters carried the residue past the step into slow mode.
+     - high
+     - The sequencer's fifth output, settle, keeps both filter bypasses closed until ready; the preset switch on vc stays on preset.
+     - ``wake`` from both servo starts at every corner; the sequencer's own testbench is not built yet
+     - covered by the wake rows; the testbench is pending
+   * - W4
+     - The LNA's gain is set mostly by 1/gm (about 187 ohm) rather than by its 25 ohm of degeneration, so it spreads further than the locked corners show, and crossings inside the specification's ranges fall outside 32.5 to 35.5 dB.
+     - high
+     - See row X1 and the design notes.
+     - ``make crossings``, which writes ``doc/crossings.csv``
+     - see X1
+   * - W5
+     - ``make demo`` on a fresh machine stopped on a missing Python package.
+     - medium
+     - ``make build`` installs ``requirements.txt`` before it runs anything, and ``make demo`` and ``make test`` both depend on it.
+     - A fresh clone with an empty HOME running ``make demo``
+     - covered
+   * - W6
+     - The CI pass took 67 minutes against a 30-minute aim, with step markers to 60 us, a 1 us maximum step for 3 ms and every node saved.
+     - medium
+     - Markers only while the sequencer's clock runs (to 24.5 us), a 5 us maximum step in the quiet tail, and only the needed nodes saved.
+     - The CPU time of each bench and the CI time, in the design notes
+     - see the design notes
+   * - S2
+     - The sequencer decoded preset from three flops that change on the same clock edge. At the step into slow mode preset was high for a few ns, which shorted the charged servo capacitor to vref_srv and moved the output by 65 to 90 mV.
+     - high
+     - Preset follows one sticky flop, so every sequencer output is a single flop or en combined with one flop.
+     - ``wake`` at every corner; the sequencer's testbench is pending
+     - covered by the wake rows

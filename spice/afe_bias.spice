@@ -31,14 +31,58 @@ xoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xoffn nd enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoffs st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Reference current sinks, one copy of xn3 for each block
+* Reference current sinks, one copy of xn3 for each block except the LNA
 xob ib_brg nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xol ib_lna nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xog ib_gain nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xobp ib_bufp nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xobn ib_bufn nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xos ib_srv nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xoi ib_inj nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* LNA reference: NMOS beta multiplier, K = 4, in weak inversion
+* The LNA gain leans on the input pair's gm, so its reference follows UT/R_B: about 0.77 of the tt value at -40 C
+* and 1.19 at 85 C. That makes up for the fall of the pair's gm/ID and output resistance at 85 C.
+* Its current does not depend on the pfet_01v8_lvt threshold, which moves the main core by 8% between sf and fs.
+* The loop runs at 40 uA, because its noise reaches the output through the pair's imbalance, and at 5 uA it raised
+* the chain noise to 6.55 nV/rtHz.
+xl1 a2 a2 vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ gm/ID 20, nfet_01v8 L2 tt: 0.25 uA/um, 40 uA
+xl2a d2n a2 rs2 vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xl2b d2n a2 rs2 vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xl2c d2n a2 rs2 vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xl2d d2n a2 rs2 vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xrla rs2 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65 $ two of 2.5 kohm, 50 mV at 40 uA
+xrlb rs2 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+xl3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=2 nf=32 ad=64.96 as=64.96 pd=466.56 ps=466.56 $ gm/ID 12, pfet_01v8_lvt L2 tt: 0.18 uA/um
+xl4 a2c d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=2 nf=32 ad=64.96 as=64.96 pd=466.56 ps=466.56
+
+* Cascodes on both sides of the loop
+* The main core has none, and its current rises 5 to 8% from 1.62 to 1.98 V, which moved the chain gain by about 0.4 dB.
+xl2k d2 vcn2 d2n vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xl4k a2 vcp2 a2c vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=1 nf=32 ad=64.96 as=64.96 pd=466.56 ps=466.56
+
+* Cascode gates from the main core, which starts first
+xpcn vcn2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 2.5 uA
+xncn vcn2 vcn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, about 0.25 V above a cascode's VGS
+xncp vcp2 nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA
+xpcp vcp2 vcp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard-Vt diode, more than an lvt VSG below vdd
+
+* Start-up of the LNA reference
+* The pull-down is wide because a2 sits only about 0.6 V above vss in weak inversion.
+xsu2 st2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsd2 st2 a2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xsi2 d2 st2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Power-down clamps of the LNA reference
+* The PMOS clamps are 1 um long, since a 0.15 um device leaked 0.3 uA into d2 at 85 C and 1.98 V.
+xoffp2 d2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn2 a2 enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffs2 st2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffc2 vcn2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffd2 vcp2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LNA reference sink, cascoded, 10.9 uA at tt as before
+xol ol2 a2 vss vss sky130_fd_pr__nfet_01v8 w=43.6 l=2 nf=4 ad=12.64 as=12.64 pd=89.52 ps=89.52 $ 0.272 times xl1
+xolk ib_lna vcn2 ol2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * Reference core: VBG = (VEB + R1 I) / (1 + R1 / Rs), so the PTAT term of R1 cancels the fall of VEB
 * Two copies of xp1 give 20 uA; about 9 uA reaches the PNP and 11 uA the strings

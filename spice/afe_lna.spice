@@ -27,14 +27,14 @@ xnr_off nref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 * Bulk on vdd lifts the sources by the body effect, which keeps the pair out of triode at ff_hot.
 xm1 outn inp s1 vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 nf=200 ad=580 as=580 pd=4116 ps=4116 $ gm/ID 14, pfet_01v8_lvt L1 tt: 0.19 uA/um, 1/gm 187 ohm
 xm2 outp inn s2 vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 nf=200 ad=580 as=580 pd=4116 ps=4116
-xrs1a s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ four in parallel, 25 ohm
-xrs1b s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs1c s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs1d s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2a s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2b s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2c s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrs2d s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrs1a s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52 $ four in parallel, 25 ohm; 0.52 um keeps the body 0.35 um between contacts
+xrs1b s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs1c s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs1d s1 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs2a s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs2b s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs2c s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrs2d s2 tail vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
 * Fixed sinks, 400 uA
 * Source degeneration of 70 mV lowers the sinks' noise below that of an undegenerated device with 0.3 V of overdrive,

@@ -2,7 +2,7 @@
 
 * Junction areas on every MOSFET: ad=as=0.29*W, pd=ps=2*(W+0.29*nf)
 
-.subckt afe_sensor_bias vdd vss en ib vref preset brg
+.subckt afe_sensor_bias vdd vss en ib vref settle brg
 
 * Enable inverter
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,9 +30,9 @@ xcf2 vf vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcf3 vf vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcf4 vf vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* Filter bypass during preset
+* Filter bypass until ready
 * The filter charges through the 30 kohm source resistance of vref in about 0.2 us, well inside the 2 us budget.
-xsf vref preset vf vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsf vref settle vf vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Error amplifier input stage, 6 uA
 xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78

@@ -2,7 +2,7 @@
 
 * Junction areas on every MOSFET: ad=as=0.29*W, pd=ps=2*(W+0.29*nf)
 
-.subckt afe_servo_inj vdd vss en ib preset vc vref outp outn
+.subckt afe_servo_inj vdd vss en ib settle vc vref outp outn
 
 * Reference diode, 10 uA
 xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ gm/ID 12, pfet_01v8_lvt L2 tt: 167 nA/um
@@ -36,8 +36,8 @@ xcf4 vf vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcf5 vf vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcf6 vf vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* Filter bypass during preset
-xsf vref preset vf vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Filter bypass until ready
+xsf vref settle vf vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Servo capacitor Cs, 10 pF
 xcs1 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29

@@ -87,3 +87,17 @@ def test_differential_break_sees_no_common_mode_path(tmp_path):
     assert values["differential_phase_margin_deg"][0] == pytest.approx(analytic_margin(), abs=0.3)
     # A one-sided break also drives the common-mode path, so it must read a different loop
     assert abs(values["single_phase_margin_deg"][0] - analytic_margin()) > 2
+
+
+def test_gate_probe_found_by_its_channel(tmp_path):
+    done = run(tmp_path, CASES / "loop_gates.spice", "loop_gates.toml")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gate_phase_margin_deg"][0] == pytest.approx(analytic_margin(), abs=0.3)
+
+
+def test_gate_probe_that_reaches_no_channel_fails(tmp_path):
+    netlist = tmp_path / "cut.spice"
+    netlist.write_text((CASES / "loop_gates.spice").read_text().replace("X7 out fb", "X7 out other"))
+    done = run(tmp_path, netlist, "loop_gates.toml")
+    assert done.returncode != 0
+    assert "phase_margin_deg" not in done.stdout

@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,14 +32,11 @@ def compose(name, corner, params):
 
 
 def simulate(name, corner, folder, params=None):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
     print(f"demo: running {name} at {corner} in {folder}", flush=True)
     log = kit.run(compose(name, corner, params or {}), folder, timeout=3600)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    used = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"demo: {name} took {used:.0f} s of CPU time, {time.time() - wall:.0f} s of wall time", flush=True)
-    return log, used
+    print(f"demo: {name} finished after {time.time() - wall:.0f} s of wall time", flush=True)
+    return log
 
 
 def plot_wake(path, picture, title):
@@ -92,9 +90,19 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
 
+    # Run the tone read and the wake-up side by side, one ngspice process each
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(simulate, "read", args.corner, out / "read"),
+                pool.submit(simulate, "wake", args.corner, out / "wake", {"servo_start": args.servo_start})]
+        for run in runs:
+            run.result()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"demo: both runs took {used:.0f} s of CPU time", flush=True)
+
     # Tone read through wake-up
     folder = out / "read"
-    simulate("read", args.corner, folder)
     time_s, (outp, outn, inp, inn) = measure.load(folder / "read.dat", 4)
     gain = 20 * np.log10(measure.tone(time_s, outp - outn, 100e3, 30e-6, 90e-6) / measure.tone(time_s, inp - inn, 100e3, 30e-6, 90e-6))
     print(f"read.gain_db = {gain:.3f}  (schematic, {args.corner}, tools/demo.py)")
@@ -102,10 +110,9 @@ def main():
 
     # Wake-up with the servo capacitor discharged or at the opposite rail
     folder = out / "wake"
-    _, used = simulate("wake", args.corner, folder, {"servo_start": args.servo_start})
     time_s, (outp, outn) = measure.load(folder / "wake.dat", 2)
     error, final = measure.wake_error(time_s, outp - outn, 26e-6, 0.1e-3)
-    print(f"wake.error_mv = {error * 1e3:.3f}  final {final * 1e3:.2f} mV  (schematic, {args.corner}, servo_start {args.servo_start}, {used:.0f} s of CPU time)")
+    print(f"wake.error_mv = {error * 1e3:.3f}  final {final * 1e3:.2f} mV  (schematic, {args.corner}, servo_start {args.servo_start})")
     plot_wake(folder / "wake.dat", out / "wake.png",
               f"Wake-up at {args.corner}, servo_start {args.servo_start}: error {error * 1e3:.2f} mV after 25 us (schematic, make demo)")
     print(f"demo: plots {out / 'read.png'} and {out / 'wake.png'}")

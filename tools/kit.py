@@ -4,16 +4,60 @@ import os
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Locked corners of the specification, with the wider sweep points
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.8, temp=27, res="nom", cap="nom"),
-    "ss_cold": dict(process="ss", vdd=1.62, temp=-40, res="high", cap="high"),
-    "ff_hot": dict(process="ff", vdd=1.98, temp=85, res="low", cap="low"),
-}
+LIMITS = ROOT / "signoff/afe.limits.toml"
+CROSSINGS_FILE = ROOT / "signoff/crossings/corners.toml"
+
+
+def locked_corners(path=LIMITS):
+    """Corners of the locked limits file, by name."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = {}
+    for entry in table.get("corner", []):
+        corners[entry["name"]] = dict(process=entry["process"], vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+                                      res=entry.get("res", "nom"), cap=entry.get("cap", "nom"))
+    if not corners:
+        raise RuntimeError(f"no corners in {path}")
+    return corners
+
+
+def crossing_name(process, passives, vdd, temp):
+    side = "cold" if temp < 27 else "hot"
+    return f"{process}_{passives}_{vdd:.2f}".replace(".", "v") + f"_{side}"
+
+
+def crossings(path=CROSSINGS_FILE):
+    """Crossed corners of process, passives, supply and temperature, by name."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    ranges = table["ranges"]
+    found = {}
+    for process, sides in table["passives"].items():
+        for passives in sides:
+            for vdd in ranges["vdd"]:
+                for temp in ranges["temp"]:
+                    name = crossing_name(process, passives, float(vdd), float(temp))
+                    found[name] = dict(process=process, vdd=float(vdd), temp=float(temp), res=passives, cap=passives)
+    return found
+
+
+CORNERS = locked_corners()
+CROSSINGS = crossings()
+
+
+def lookup(name):
+    """A locked corner or a crossing by name."""
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in CROSSINGS:
+        return CROSSINGS[name]
+    raise KeyError(f"no corner or crossing named {name}")
+
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -50,7 +94,7 @@ def _section(path, name):
 
 def header(corner, mismatch=False):
     """Model cards, temperature and vdd for one corner name or dict."""
-    spec = CORNERS[corner] if isinstance(corner, str) else corner
+    spec = lookup(corner) if isinstance(corner, str) else corner
     section = spec["process"] + ("_mm" if mismatch else "")
     text = "\n".join(_section(pdk_lib(), section))
 

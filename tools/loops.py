@@ -61,24 +61,47 @@ def element_nodes(line):
     return nodes[:-1]
 
 
-def insert_probe(text, cell, net, devices, tag):
-    """Move the named devices' terminals on net to a new node, and bridge the two with probe sources."""
+def gate_matches(words, net, channel):
+    """A four-terminal device (d g s b) whose gate is on net and whose drain or source is on one of channel."""
+    nodes = element_nodes(" ".join(words))
+    return len(nodes) == 4 and nodes[1] == net and (nodes[0] in channel or nodes[2] in channel)
+
+
+def insert_probe(text, cell, net, devices, tag, gates_to=()):
+    """Move the chosen devices' terminals on net to a new node, and bridge the two with probe sources.
+
+    Devices are chosen by name, or, in an extracted netlist whose devices are renumbered, as every
+    four-terminal device whose gate is on net and whose channel reaches one of gates_to; then only
+    the gate moves, and each net of gates_to must be reached.
+    """
     lines = joined(text)
     start, end = subckt_span(lines, cell)
     moved = 0
+    reached = set()
     right = f"{net}_loop{tag}"
     wanted = {name.lower() for name in devices}
     for k in range(start + 1, end):
         words = lines[k].split()
-        if not words or words[0].lower() not in wanted:
+        if not words:
             continue
-        count = len(element_nodes(lines[k]))
-        if net not in words[1:count + 1]:
-            raise LoopError(f"{cell}: {words[0]} is not on {net}")
-        words[1:count + 1] = [right if node == net else node for node in words[1:count + 1]]
+        if gates_to:
+            if not gate_matches(words, net, gates_to):
+                continue
+            words[2] = right
+            nodes = element_nodes(" ".join(words))
+            reached |= {nodes[0], nodes[2]} & set(gates_to)
+        else:
+            if words[0].lower() not in wanted:
+                continue
+            count = len(element_nodes(lines[k]))
+            if net not in words[1:count + 1]:
+                raise LoopError(f"{cell}: {words[0]} is not on {net}")
+            words[1:count + 1] = [right if node == net else node for node in words[1:count + 1]]
         lines[k] = " ".join(words)
         moved += 1
-    if moved != len(wanted):
+    if gates_to and reached != set(gates_to):
+        raise LoopError(f"{cell}: no gate on {net} reaches {sorted(set(gates_to) - reached)}")
+    if not gates_to and moved != len(wanted):
         raise LoopError(f"{cell}: found {moved} of the devices {sorted(wanted)}")
     probe = [f"vloop{tag} {right} {net} dc 0 ac {{loopv{tag}}} {{loopvp{tag}}}",
              f"iloop{tag} 0 {right} dc 0 ac {{loopi{tag}}} {{loopip{tag}}}"]
@@ -183,10 +206,13 @@ def measure(config_path, header_path, netlist_path, folder):
     for name, loop in loops.items():
         loop["tags"] = []
         for probe in loop["probes"]:
-            key = (probe["cell"].lower(), probe["net"], tuple(sorted(name.lower() for name in probe["devices"])))
+            devices, gates_to = probe.get("devices", []), tuple(probe.get("gates_to", []))
+            if bool(devices) == bool(gates_to):
+                raise LoopError(f"loop {name}: a probe names either devices or gates_to")
+            key = (probe["cell"].lower(), probe["net"], tuple(sorted(name.lower() for name in devices)), gates_to)
             if key not in placed:
                 placed[key] = f"p{len(placed)}"
-                netlist = insert_probe(netlist, probe["cell"], probe["net"], probe["devices"], placed[key])
+                netlist = insert_probe(netlist, probe["cell"], probe["net"], devices, placed[key], gates_to)
             loop["tags"].append(placed[key])
     netlist += "\n" + "\n".join(parent_text(ROOT / parent) for parent in config.get("parents", []))
 

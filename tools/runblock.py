@@ -19,7 +19,7 @@ def build(deck_path, corner, mismatch=False, seed=1):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS) + sorted(kit.CROSSINGS))
     parser.add_argument("--mismatch", type=int, default=0, help="seed of one mismatch sample, 0 for none")
     parser.add_argument("--out", default="")
     args = parser.parse_args()

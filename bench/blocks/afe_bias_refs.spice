@@ -18,8 +18,10 @@ xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vre
 
 .control
 op
-let ib = i(vl)
+let ib = -i(vl)*1e6
 echo "ib_ua = $&ib"
+let ib_gain = -i(vg)*1e6
+echo "ib_gain_ua = $&ib_gain"
 print v(xbias.vbg) v(vref_brg) v(vref_srv) v(vcm1) v(vcm2) i(vdd)
 dc temp -40 85 62.5
 print v(vref_brg) v(vref_srv) v(xbias.vbg) i(vl)

@@ -11,8 +11,8 @@ vfast fast_src 0 0
 vmid mid_src 0 0
 
 * Differential test current at the LNA outputs, both imbalance signs
-xp vdd en_src pre_src fast_src mid_src vop vcp servo_loop sign=1 acmag=1u
-xn vdd en_src pre_src fast_src mid_src von vcn servo_loop sign=-1 acmag=1u
+xp vdd en_src pre_src fast_src mid_src mid_src vop vcp servo_loop sign=1 acmag=1u
+xn vdd en_src pre_src fast_src mid_src mid_src von vcn servo_loop sign=-1 acmag=1u
 
 .control
 op

@@ -1,11 +1,12 @@
 * afe_servo loop stand-ins
 
 * Closed servo loop around stand-ins of the LNA and later stages
-.subckt servo_loop vdd en_src pre_src fast_src mid_src vout vc sign=1 acmag=0
+.subckt servo_loop vdd en_src pre_src fast_src mid_src settle_src vout vc sign=1 acmag=0
 ren en_src en 1k
 rpre pre_src preset 1k
 rfast fast_src fast 1k
 rmid mid_src mid 1k
+rsettle settle_src settle 1k
 
 * Reference, and bias sinks that follow en
 vref vref_src 0 0.4
@@ -31,5 +32,5 @@ con outn 0 32p
 evout vout 0 outp outn 1
 
 xota vdd 0 en ib_ota preset fast mid outp outn vc vref afe_servo_ota
-xinj vdd 0 en ib_inj preset vc vref x1p x1n afe_servo_inj
+xinj vdd 0 en ib_inj settle vc vref x1p x1n afe_servo_inj
 .ends servo_loop

@@ -10,12 +10,13 @@ ven en_src 0 pulse(0 {vdd} 0 5n 5n 1 2)
 vpre pre_src 0 pulse(0 {vdd} 0 5n 5n 5u 1)
 vfast fast_src 0 pulse(0 {vdd} 5u 5n 5n 6u 1)
 vmid mid_src 0 pulse(0 {vdd} 11u 5n 5n 8u 1)
+vsettle settle_src 0 pulse(0 {vdd} 0 5n 5n 19u 1)
 
 * Both imbalance signs, vc from 0 V and from vdd
-xa vdd en_src pre_src fast_src mid_src voa vca servo_loop sign=1
-xb vdd en_src pre_src fast_src mid_src vob vcb servo_loop sign=1
-xc vdd en_src pre_src fast_src mid_src voc vcc servo_loop sign=-1
-xd vdd en_src pre_src fast_src mid_src vod vcd servo_loop sign=-1
+xa vdd en_src pre_src fast_src mid_src settle_src voa vca servo_loop sign=1
+xb vdd en_src pre_src fast_src mid_src settle_src vob vcb servo_loop sign=1
+xc vdd en_src pre_src fast_src mid_src settle_src voc vcc servo_loop sign=-1
+xd vdd en_src pre_src fast_src mid_src settle_src vod vcd servo_loop sign=-1
 .ic v(vca)=0 v(vcb)={vdd} v(vcc)=0 v(vcd)={vdd}
 
 .control

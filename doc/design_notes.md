@@ -10,6 +10,11 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 ## Input stage and bridge driver
 
+**LNA gain over the crossed corners.** The LNA's gain is R_L'/(R_S/2 + 1/gm). At tt, R_S/2 is about 25 ohm and the input pair's 1/gm is 160 ohm, so the resistors set only about 14% of the denominator and the pair's transconductance sets 86%. A 10% change of gm moves the LNA gain by about 0.7 dB. The load R_L' is 1.83 kohm: R_L (2.7 kohm) in parallel with the gain stage's input resistors and about 8 kohm of device output resistance, which nearly halves from -40 to 85 °C. When the LNA took its reference from the main beta multiplier, the chain gain spread from 33.14 to 35.71 dB over the 24 crossings of `make crossings` (schematic), and missed the row at 1.98 V and -40 °C with fs and ff devices. That current rises 5 to 8% from 1.62 to 1.98 V, moves ±8% with the pfet_01v8_lvt threshold, and rises only 1.27 times from -40 to 85 °C. The LNA now takes its reference from a cascoded NMOS beta multiplier in weak inversion inside `afe_bias`, at 40 uA. Its current follows UT/R_B, holds within about 1% over the supply range, does not depend on the PMOS threshold, and is unchanged at tt. The chain gain then spans 33.11 to 34.90 dB over the crossings and 34.02 to 34.75 dB at the locked corners (schematic). The low end is set by the LNA itself at 85 °C and 1.62 V with low resistors, where its gain no longer rises with current. With the loop at 5 uA its noise, which reaches the output through the pair's imbalance, raised the chain noise to 6.55 nV/rtHz, so it runs at 40 uA. A 0.15 um power-down PMOS leaked 0.3 uA into the new loop at 85 °C and 1.98 V, so its PMOS clamps are 1 um long.
+
+**Start-up figure read from a ringing probe.** With the new LNA reference, the start-up bench's probe current rang by 5 to 10% from step to step under the trapezoidal rule while every node voltage had settled, which read as 9.8 us at ss_cold. The bench uses Gear integration and reads 0.51 us.
+
+
 **LNA CMFB offset of 30 mV.** The mirror of the CMFB output stage had unequal finger widths and drain voltages, so the narrow-width threshold shift set its ratio. Identical 2 um fingers at a 5:2 ratio bring the common-mode error to 5 to 8 mV.
 
 **LNA output resistance of 1.1 kohm at ff_hot.** With the pair's bulk on its tail and the sinks at the edge of saturation, the gain fell to 14.7 dB. The pair's bulk moved to vdd, and the sinks now run at 0.19 V of overdrive with 70 mV of source degeneration in res_high_po, which keeps them saturated and lowers their noise.
@@ -36,15 +41,25 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 ## DC servo
 
-**Charge step into slow mode of about 58 fC.** Mirrors of W/L 10/4 in the servo OTA dropped about 0.17 V of gate voltage when the tail fell 150 times, and the extra PMOS mirror on the sourcing path dumped its gate charge onto vc. The output moved 8 mV between 25 and 100 us. Mirrors of 2/2 bring the step to 4 to 8 fC on the block testbench, against the 30 fC budget.
+**Slow tail that did not run until 400 us after enable.** The first slow tail was a PMOS diode ps fed with about 1 nA by an NMOS divider, and ps carried a 0.45 pF bypass capacitor to vdd. Power-down held ps at vdd, and after enable only the 1 nA slow reference discharged it, so ps was still at 1.785 V at 19.5 us against its 1.04 V operating point. The servo ran open loop for 0.4 ms after ready, and any charge that reached vc stayed there. The bypass capacitors on ps and pa are gone, and ps is now the one small mirror (2/2) that carries both the mid and the slow tail. A keeper of 0.15 uA sinks from ps during fast and mid, so at the step into slow mode ps moves only about 0.17 V and settles from above. On `bench/blocks/afe_servo_step.spice` the tail current 5 us after the step is 1.34 to 1.37 times its settled value at tt, ss_cold and ff_hot, and never falls below 0.89 of it, with the CPU's pulses on the rail.
 
-**Slow tail of 1.58 nA instead of 1.1 nA.** Series stacks of unit devices do not divide exactly, because the upper units see body effect. The divider was re-ratioed with parallel units, which divide exactly, for 1.13 nA at tt and a slow corner of 429 Hz on the block testbench.
+**Bypass capacitor on pa poured charge onto vc.** Going from mid to slow, pa's current falls about 130 times and its gate by about 0.17 V, and the 0.46 pF capacitor on pa, which the sinking path lacks, sent about 90 fC onto the servo capacitor. Without it, pa holds only the gates of two 2/2 devices, and the step bench reads 8.2 to 11.3 fC onto Cs at the step into slow mode (budget 30 fC), read 50 us after the step, ten times the settling time of the slowest inner node. The step into mid mode puts 4.6 to 6.4 fC onto Cs, which the mid loop then removes.
+
+**Long series stack as the slow tail.** A first repair took the slow tail straight off the 10 uA gate ib through nine 1/20 units in series (1.12 to 1.21 nA at every corner). The enable step of ib kicked the stack's inner nodes to -2.4 V through their 180 fF gates, and at 1 nA they needed about 100 us to recover, so the tail fell to 8% of its value after the step. The stack was dropped for the switched mirror above.
+
+**Divider held off by its own inner nodes.** The rise of nb at enable lifts the inner nodes of the 22-unit NMOS divider by about 0.2 V through their gates, and the stack's own 1 nA would take about 50 us to empty them. Until then the top unit is cut off and ps overshoots, so the tail fell to 0.26 of its value 15 us after the step at ss_cold. A 0.42/1 switch holds the divider's top node at vss during preset. The stack then conducts as a chain of closed switches and empties every inner node within about 2 us, and its top unit precharges ps with about 20 nA.
+
+**Reference filters released before the references settled.** vref_srv and vref_brg see about 44 kohm of string, and through preset they charge the servo capacitor and both filter capacitors. At the end of preset they were 13 to 14 mV low, and the 15 us filters still held 39% of that at the step into slow mode, about 11 mV at the output at tt. The sequencer now has a fifth output, settle, high from en until ready, and both filter bypasses use it. The preset switch on vc stays on preset.
+
+**Preset glitch at the step into slow mode.** With the repairs above, the first whole-circuit wake runs still missed the row by 65 to 90 mV, from both servo starts. At the clock edge that ends mid, vc fell 31 mV and vref_srv rose 90 mV within 10 ns. The sequencer decoded preset from fast_q, mid_q and slow_q, and when mid_q fell before slow_q rose, preset was high for a few ns, which shorted the 10 pF servo capacitor to the reference. Preset now follows one sticky flop, awake_q, so every output of the sequencer is a single flop or en combined with one flop. The same runs then gave 0.37 to 0.65 mV.
+
+**Slow tail of 1.58 nA instead of 1.1 nA.** Series stacks of unit devices do not divide exactly, because the upper units see body effect. The divider has 22 units for 0.93 nA at ss_cold, 1.09 nA at tt and 1.30 nA at ff_hot, which puts the chain's high-pass corner at 291 to 695 Hz.
 
 **Injection transconductance of 0.137 mS.** R_S/2 at l = 20 um was too large; l = 15.5 um gives 0.159 mS and Ac of -1.59.
 
 **Injection tail moving from 90 to 112 uA over corners.** Channel-length modulation at L = 1 um; L = 2 um and W = 300 um hold 95 to 105 uA.
 
-**Fast and mid transconductance below the plan.** The OTA's pair is in moderate inversion at 0.8 uA, so Gm_s is 7.8 uS in fast mode (12 uS planned) and 1.7 to 1.9 uS in mid mode (2 uS planned). The fast corner is 166 to 224 kHz instead of 300 kHz, which still settles in the 6 us fast phase. During preset the OTA runs on its slow tail, because a 0.85 uA tail would pull vc about 25 mV from vref_srv through the reference's source resistance.
+**Fast and mid transconductance below the plan.** The OTA's pair is in moderate inversion at 0.8 uA, so Gm_s is 7.8 uS in fast mode (12 uS planned) and 1.7 to 1.9 uS in mid mode (2 uS planned). The fast corner is 166 to 224 kHz instead of 300 kHz, which still settles in the 6 us fast phase. During preset the OTA runs on the divider alone, because a 0.85 uA tail would pull vc about 25 mV from vref_srv through the reference's source resistance.
 
 ## Whole circuit
 
@@ -59,7 +74,7 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **LNA CMFB phase margin of 44 degrees at ss_cold.** In the whole chain the LNA's CMFB loop had a second pole near 300 kHz, below its 2 MHz crossover, and the phase sat at -135 degrees up to 3 MHz. More capacitance on the sink gates only lowered the crossover onto the same plateau (41 degrees with 5.4 pF). A 450 fF Miller capacitor from the sense node cms to the sink gates cmg splits the two poles, for 55 to 56 degrees at every corner (tools/loops.py on the schematic).
 
-**Output drift of 30 mV in slow mode at ss_cold.** The first whole-circuit wake runs met the row at tt (15.6 mV) but missed it at ss_cold (33.4 mV) and ff_hot (20.7 mV). The output rose for as long as the CPU's current pulses ran and fell back with the slow time constant once they stopped at 60 us. The servo OTA's PMOS mirror gates carry nanoamperes and cannot follow a 20 ns step of the rail, so each pulse moved their source-gate voltage and the mirrors rectified it into a net current on vc. MIM capacitors from each PMOS gate of the OTA (ib, ps, pa) to vdd make the gates follow the rail; the same ss_cold wake run then gave 0.9 mV.
+**Output drift of 30 mV in slow mode at ss_cold.** The first whole-circuit wake runs met the row at tt (15.6 mV) but missed it at ss_cold (33.4 mV) and ff_hot (20.7 mV). The output rose for as long as the CPU's current pulses ran and fell back with the slow time constant once they stopped at 60 us. MIM capacitors from each PMOS gate of the OTA (ib, ps, pa) to vdd removed that drift, but they are the capacitors on nanoampere nodes that the slow tail and the step charge suffered from, and only the one on ib, a 10 uA node, is left. Without them the repaired OTA shows no drift during the pulses: in weak inversion the gates of ps and pa couple to vdd mostly through their own gate-to-well capacitance, so they follow the rail, and a change of the tail current is common to both sides. The cause of the first drift was not isolated further, because the circuit that showed it is gone.
 
 **Loop probe on a port.** A probe that breaks a net that is also a port of the block cannot read the driver side by name inside the instance. `tools/loops.py` now takes the driver side as the load side less the probe voltage.
 
@@ -67,16 +82,30 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 ## Simulation time
 
-One wake run at tt (3 ms, about 580 MOSFET instances: 200 in the analog blocks, many of them with tens of fingers, and 380 in the sequencer's cells) took 399 s of CPU time in `make demo`, measured from ngspice's own process while eight runs of `signoff run` shared the machine. That is over the plan's 4 minutes. Most of the steps fall in the first 60 us, where the clock, the CPU's current pulses and the rail's LC ringing set the step. The read run (100 us) took 378 s. The whole `signoff run signoff/afe.toml` took 35 to 39 minutes on 8 cores (attempts 1 and 2 below), over the 30-minute aim, with the 26 wake runs as the largest part. The step marker of attempt 3 made each wake run take about 19 minutes with eight in parallel, so the whole `.ci/run` in a fresh clone took 67 minutes (4,025 s for the tests and the sign-off). Stopping the marker once ready is asserted (19.5 us), rather than with the clock at 60 us, is the first step to bring that back.
+One wake run at tt of the first build (3 ms, about 580 MOSFET instances: 200 in the analog blocks and 380 in the sequencer's cells) took 399 s of CPU time in `make demo`. The 50 ns step marker that kept the simulated sequencer counting correctly made each wake run take about 19 minutes with eight in parallel, and the whole `.ci/run` in a fresh clone took 67 minutes.
+
+Most of the steps fall in the first 60 us, where the clock, the CPU's current pulses and the rail's LC ringing set the step. The first 30 us of one wake run at ss_cold from the opposite rail were timed alone on the schematic, each with its CPU time from ngspice's own process:
+
+| Integration and step control | Time points | CPU time | Ready |
+|---|---|---|---|
+| Trapezoidal, 50 ns marker to 24.5 us | 16,718 | 469 s | 19.5 us |
+| Trapezoidal, 100 ns marker to 24.5 us | 11,301 | 322 s | 19.5 us |
+| Trapezoidal, no marker | 5,832 | 225 s | 19.5 us at ss_cold and ff_hot, but 20.5 us and never at tt |
+| Trapezoidal, one marker pulse 30 ns ahead of each clock edge | 5,161 to 6,955 | 187 to 261 s | 19.5 us at ss_cold and ff_hot, but 2.4 us and 20.5 us at tt |
+| Gear, no marker | 7,372 to 7,817 | 345 to 373 s | 19.5 us at tt from both starts, ss_cold and ff_hot (nominal runs) |
+
+Without the marker the simulated sequencer skips or repeats states, however the step is bounded near the clock edges. Gear integration without the marker counted correctly in all four nominal runs above and gave the same wake errors as the trapezoidal rule with the marker to within 0.1 mV (tt from the opposite rail 0.45 mV with each, ss_cold discharged 0.99 mV against 1.09 mV, ff_hot from the opposite rail 0.37 mV with each), but in `signoff sim` of the mismatch run the first two samples at tt asserted ready at 22.5 us and at 5.5 us. The transient benches therefore keep the trapezoidal rule and the 50 ns marker, which now runs only to 24.5 us (44 us in the power bench, whose enable comes at 20 us), and the wake bench saves only the outputs, ready, the supply and vc. A wake run stops with an error when ready is not asserted between 19 and 20.6 us, so a miscounting simulation can never pass as a wake figure.
 
 ## Wake row, recorded attempts
 
-The wake row is the main figure and is not met yet. Each attempt below is a whole `signoff run` on the schematic.
+Attempts 1 to 3 are whole `signoff run` passes on the schematic of the first build. Attempts 4 and 5 are single runs of `bench/wake.spice` on the schematic, composed with the corner's models as `tools/demo.py` does and run outside signoff, with the repaired servo of the DC servo section above. A run with the other sign of the bridge imbalance (imbalance = -0.01) is marked "other sign".
 
 | Attempt | Change | tt, servo_start 0 / 1 | ss_cold, 0 / 1 | ff_hot, 0 / 1 | Mismatch, worst |
 |---|---|---|---|---|---|
 | 1 | First cut, 5 ns clock edges | 15.6 / 5.9 mV | 33.4 / 11.9 mV | 20.7 / 9.8 mV | 466 mV, sequencer skipped fast and mid |
 | 2 | Servo OTA gates bypassed to vdd, clock receiver, 1 ns clock edges | 11.8 / 31.5 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | 513 mV, sequencer skipped fast and mid; 38 mV with correct timing |
 | 3 | 50 ns step marker while the clock runs | 9.7 / 31.6 mV | 15.6 / 35.3 mV | 9.8 / 16.5 mV | 17.1 mV discharged, 38.4 mV at the opposite rail; ready at 19.5 us in every run |
+| 4 | Repaired servo (no bypass on nanoampere nodes, switched mirror, divider clear, settle output) | 64.9 / 64.8 mV | not run / 89.8 mV | not run | not run; the preset glitch of the sequencer (design notes) |
+| 5 | Preset from one sticky flop | 0.44 / 0.45 mV; other sign 0.54 / 0.54 mV | 1.09 / 0.65 mV; other sign 0.68 mV from 1 | 0.43 / 0.37 mV; other sign 0.18 mV from 1 | see the sign-off pass |
 
-In attempt 2 the bypass capacitors removed the drift during the CPU pulses with the servo capacitor discharged, but with the capacitor at the opposite rail the error grew to 30 to 38 mV in every corner and sample whose sequencer timing was right. The plot `doc/plots/wake_tt_opposite_rail.png` shows the output falling from -5 mV at 20 us to about -35 mV at 300 us before it returns. A likely cause, not yet shown by simulation, is that the preset swing of vc from the rail couples into pa through the gate-drain capacitance of the output mirror, and that the capacitors on ps and pa, nodes that carry about 1 nA in slow mode, take hundreds of microseconds to slew after the step into slow mode, so that the slow tail and the output mirror are wrong for that time. The next attempt should keep the bypass on ib only and give ps and pa a lower impedance, for example a larger slow-mode current in the mirror diodes than in the tail.
+In attempt 2 the bypass capacitors removed the drift during the CPU pulses with the servo capacitor discharged, but with the capacitor at the opposite rail the error grew to 30 to 38 mV. The review of that build traced it to the slow tail that did not run after the step (W1), the charge of the bypass on pa (W2) and the reference filters (W3), and attempt 4 showed the preset glitch that had been hidden behind them. In attempt 5 the output moves by about 1.7 mV at the step into slow mode and stays within 1.1 mV of its final value from 25 us on at every corner, from both servo starts and with both signs of the imbalance.
