@@ -216,3 +216,23 @@ def test_windows_missing_vector_fails(tmp_path):
 def test_windows_garbled_limit_fails(tmp_path):
     done = run("windows", write(tmp_path / "r.dat", *reference_wave(0.49, 0.40)), "vref_brg,vref_srv", "--window", "vref_brg=0.45-0.55")
     assert done.returncode != 0
+
+
+def test_wake_plot_refuses_a_missing_or_garbled_waveform(tmp_path):
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0.1 0 0.2\nnot a number\n")
+    for wave in (tmp_path / "none.dat", garbled):
+        done = subprocess.run([sys.executable, str(ROOT / "tools/plot_wake.py"), str(wave), str(tmp_path / "out.png"),
+                               "--title", "test"], capture_output=True, text=True)
+        assert done.returncode != 0
+        assert not (tmp_path / "out.png").exists()
+
+
+def test_wake_plot_reads_the_residual(tmp_path):
+    time = np.linspace(0, 3e-3, 6001)
+    wave = write(tmp_path / "wake.dat", time, np.where(time < 1e-3, 0.55, 0.5), np.full_like(time, 0.5))
+    done = subprocess.run([sys.executable, str(ROOT / "tools/plot_wake.py"), str(wave), str(tmp_path / "out.png"),
+                           "--title", "test"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "error 50.000 mV" in done.stdout
+    assert (tmp_path / "out.png").stat().st_size > 1000

@@ -80,6 +80,22 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **Noise figure read from a noise plot.** ngspice's `meas` does not read the noise plot, so `bench/noise.spice` runs `.noise` at the single frequency of 100 kHz and prints that point.
 
+## Layout
+
+Both drawn blocks come from short gdstk scripts in `layout/`, checked by `signoff run signoff/afe_lna.toml` and `signoff/afe_servo_ota.toml` (Magic's and KLayout's DRC, Magic extraction and netgen LVS, capacitance only).
+
+**R_S/2 units too short for Magic's rules.** Magic's sky130A rules check res_high_po's minimum size of 0.35 um along the body as well, after taking 0.08 um off at each contact, so the 5.73/0.5 units failed P+ poly.1a, as does the kit generator's own unit at its shortest length. The units are 0.52 um long, which adds about 1% to R_S/2.
+
+**Track bundles and channel shorts in the LNA.** A group's lower tracks ran into the group below it and shorted vdd to en and inn, and met2 tracks from both columns overlapped in the shared channel and shorted s1, s2 and cms to vss. Each group's baseline is now set from its own lower bundle, and tracks from the right-hand column cross the channel in met4.
+
+**Latch-up rules.** Diffusion in the 60 um wide rows sat up to 25 um from a tap. Tap columns now sit between islands of at most 17 um.
+
+**MIM top plate open.** The top-plate pad had no met2 under its via2 cuts, which left cms open. The met2 is drawn under the pad.
+
+**Device count of the extracted LNA.** The first cut, with 50 and 70 um fingers, extracted to 164 MOSFETs. Gates contacted at both ends allow 100 um fingers in the pair and tail and 140 um in the fixed sinks, for 99 MOSFETs, 12 of them shorted dummies. The pair's gate resistance is about 20 ohm a side by hand estimate (about 0.8 nV/rtHz differential), which the capacitance-only extraction leaves out of the noise row.
+
+**Step charge of the extracted servo OTA.** The first drawing put 19.3 fC onto Cs at the step into slow mode at tt, against 9.8 fC on the schematic, because pa's 34 fF of wiring ran through the shared channel. The NMOS mirrors now sit beside the PMOS mirrors, pa joins on a short met3 jumper, and every track ends at its last via, for 17 fF on pa and 13.9 fC (11.6 fC at ss_cold, 15.8 fC at ff_hot), inside the 30 fC budget. d1 and d2 coupled unequally to tail, which moves at every mode change (10.5 against 7.3 fF), until vdd was routed between them. These figures come from `bench/blocks/afe_servo_step.spice` on the extracted netlist.
+
 ## Simulation time
 
 One wake run at tt of the first build (3 ms, about 580 MOSFET instances: 200 in the analog blocks and 380 in the sequencer's cells) took 399 s of CPU time in `make demo`. The 50 ns step marker that kept the simulated sequencer counting correctly made each wake run take about 19 minutes with eight in parallel, and the whole `.ci/run` in a fresh clone took 67 minutes.
