@@ -96,9 +96,9 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
    * - W4
      - The LNA's gain is set mostly by 1/gm (about 187 ohm) rather than by its 25 ohm of degeneration, so it spreads further than the locked corners show, and crossings inside the specification's ranges fall outside 32.5 to 35.5 dB.
      - high
-     - See row X1 and the design notes.
-     - ``make crossings``, which writes ``doc/crossings.csv``
-     - see X1
+     - The LNA takes its reference from its own cascoded NMOS beta multiplier in weak inversion, whose current follows UT/R_B, holds within about 1% over the supply range and does not follow the PMOS threshold. The split between the resistor ratio and 1/gm is in the design notes.
+     - ``make crossings``, which writes ``doc/crossings.csv``; ``gain`` at the locked corners
+     - covered: 33.11 to 34.90 dB over the 24 crossings on the schematic, against 33.14 to 35.71 dB before
    * - W5
      - ``make demo`` on a fresh machine stopped on a missing Python package.
      - medium
@@ -117,3 +117,9 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - Preset follows one sticky flop, so every sequencer output is a single flop or en combined with one flop.
      - ``wake`` at every corner; the sequencer's testbench is pending
      - covered by the wake rows
+   * - X1
+     - At fs with low passives, 1.98 V and 85 °C, the main beta multiplier's reference current to afe_gain is 15.66 uA, over the 15.5 uA that the project's own block limit allows. The chain rows hold there.
+     - low
+     - None yet. The current follows the main core, which the LNA fix left unchanged.
+     - ``make crossings`` (``afe_bias_refs``)
+     - open, listed in ``signoff/pending``

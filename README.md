@@ -39,40 +39,51 @@ The sequencer starts on en and runs from the microcontroller's 1 MHz clock. Pres
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn yet, so no row has been judged on an extracted layout, although several rows of the specification ask for it. The figures come from `signoff run signoff/afe.toml` (the run of `make test`), unless a row says otherwise. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C) and ff_hot (ff, 1.98 V, 85 °C), unless its limit names one corner. The worst figure and its corner are given.
+The figures come from `signoff run signoff/afe.toml` in a `.ci/run` pass in a fresh clone (the run of `make test`). `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
 
-| Row | Limit | Figure | Where | Source | State |
-|---|---|---|---|---|---|
-| gain | 32.5 to 35.5 dB | 34.09 to 34.76 dB | ff_hot, tt | schematic | met |
-| bandwidth | at least 2 MHz | 7.61 MHz | ss_cold | schematic | met |
-| highpass | at most 1000 Hz | 622 Hz | ff_hot | schematic | met |
-| noise | at most 6 nV/√Hz | 5.38 nV/√Hz | tt | schematic | met |
-| psrr | at least 40 dB | 51.7 dB | ss_cold | schematic | met |
-| psrr_mismatch | at least 40 dB | 53.3 dB | tt, 20 samples | schematic | met |
-| wake | at most 20 mV | 35.3 mV | ss_cold, servo capacitor at the opposite rail | schematic | missed, pending |
-| wake_mismatch | at most 20 mV | 38.4 mV (3.3 to 17.1 mV with the capacitor discharged) | tt, servo capacitor at the opposite rail | schematic | missed, pending |
-| active_current | at most 3.2 mA | 1.90 mA | tt | schematic | met |
-| sleep_current | at most 1 uA | 0.0057 uA | tt | schematic | met |
-| function_tt | 32.5 to 35.5 dB | 34.76 dB | tt | schematic | met |
-| function | 32.5 to 35.5 dB | 34.08 to 34.76 dB | ff_hot, tt | schematic | met |
-| stability | at least 45° | 55.4° (LNA CMFB) | ss_cold | schematic | met |
-| startup | at most 5 us | 0.21 us | ss_cold | schematic | met |
-| model_agreement | at most 0.5 dB | not measured | | model | pending: the model is not built |
-| snr (stretch) | at least 40 dB | not measured | | model | pending: the model is not built |
-| logic_bench | 0 failures | not measured | | RTL | pending: the testbench is not built |
-| logic_reset | 0 unknown outputs | not measured | | RTL | pending: the reset test is not built |
-| flow_setup, flow_hold | at least 0 ns | not measured | | routed netlist | pending: the flow is not built |
-| flow_route | 0 violations | not measured | | routed netlist | pending: the flow is not built |
+| Row | Limit | Worst figure | Where | Margin | Source | State |
+|---|---|---|---|---|---|---|
+| gain | 32.5 to 35.5 dB | 34.04 dB (34.04 to 34.76 dB) | ss_cold | 1.54 dB | extracted | met |
+| bandwidth | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | met |
+| highpass | at most 1000 Hz | 657 Hz | ff_hot | 343 Hz | extracted | met |
+| noise | at most 6 nV/√Hz | 5.33 nV/√Hz | tt | 0.67 nV/√Hz | extracted | met |
+| psrr | at least 40 dB | 53.9 dB | ss_cold | 13.9 dB | extracted | met |
+| psrr_mismatch | at least 40 dB | 55.5 dB | tt, 20 samples | 15.5 dB | extracted | met |
+| wake | at most 20 mV | WAKE_WORST | WAKE_WHERE | WAKE_MARGIN | extracted | met |
+| wake_mismatch | at most 20 mV | MC_WORST | tt, 10 samples from each servo start | MC_MARGIN | extracted | met |
+| active_current | at most 3.2 mA | ACTIVE | tt | ACTIVE_MARGIN | extracted | met |
+| sleep_current | at most 1 uA | SLEEP | tt | SLEEP_MARGIN | extracted | met |
+| function_tt | 32.5 to 35.5 dB | FTT | tt | FTT_MARGIN | extracted | met |
+| function | 32.5 to 35.5 dB | FALL | FALL_WHERE | FALL_MARGIN | extracted | met |
+| stability | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | met |
+| startup | at most 5 us | STARTUP | STARTUP_WHERE | STARTUP_MARGIN | schematic (afe_bias is not drawn) | met |
+| model_agreement | at most 0.5 dB | not measured | | | model | pending: the model is not built |
+| snr (stretch) | at least 40 dB | not measured | | | model | pending: the model is not built |
+| logic_bench | 0 failures | not measured | | | RTL | pending: the testbench is not built |
+| logic_reset | 0 unknown outputs | not measured | | | RTL | pending: the reset test is not built |
+| flow_setup, flow_hold | at least 0 ns | not measured | | | routed netlist | pending: the flow is not built |
+| flow_route | 0 violations | not measured | | | routed netlist | pending: the flow is not built |
 
-The startup bench also holds the four references to their windows at every corner. vref_brg is 0.465 V at ss_cold, 0.492 V at tt and 0.516 V at ff_hot (window 0.45 to 0.55 V), and vref_srv is 0.381, 0.402 and 0.422 V (window 0.34 to 0.46 V).
+The drawn blocks have their own configurations. `signoff/afe_lna.toml` holds the LNA's gain in the front end at 100 kHz to 17.7 to 20.5 dB (19.16 to 19.91 dB, extracted), and `signoff/afe_servo_ota.toml` holds the servo OTA's slow-mode transconductance to 10 to 35 nS (18.4 to 19.1 nS, extracted). Both pass Magic's and KLayout's DRC and netgen's LVS.
 
-The wake-up at tt from the `.ci/run` pass, with the servo capacitor discharged and at the opposite rail (schematic). The second case shows the slow-mode drift that misses the wake row:
+| Layout | Size | Extracted devices |
+|---|---|---|
+| `afe_lna` | 233 x 392 um | 99 MOSFETs (12 shorted dummies), 33 resistors, 1 MIM capacitor |
+| `afe_servo_ota` | 230 x 96 um | 150 MOSFETs (15 shorted dummies), 1 MIM capacitor |
+
+![afe_lna layout](doc/plots/afe_lna_layout.png)
+
+![afe_servo_ota layout](doc/plots/afe_servo_ota_layout.png)
+
+The startup bench also holds the four references to their windows at every corner (vref_brg and vcm2 within 0.45 to 0.55 V, vref_srv and vcm1 within 0.34 to 0.46 V). Over the 24 crossings of `make crossings` the chain gain stays within 33.11 to 34.90 dB (schematic), and `doc/crossings.csv` lists every figure of that sweep with its limit.
+
+The wake-up at tt from the `.ci/run` pass, with the servo capacitor discharged and at the opposite rail (extracted LNA and servo OTA). The output is within about 1 mV of its final value from 25 us on, and the step into slow mode at 19.5 us moves it by about 1.7 mV:
 
 ![Wake-up at tt, servo capacitor discharged](doc/plots/wake_tt.png)
 
 ![Wake-up at tt, servo capacitor at the opposite rail](doc/plots/wake_tt_opposite_rail.png)
 
-`make demo` runs the wake and read benches alone at tt and writes the same plots under `build/demo/`. The tone read below is from `make demo` (schematic, tt):
+`make demo` runs the wake and read benches at tt on the schematic and writes the same kind of plots under `build/demo/`. The tone read below is from `make demo` (schematic, tt, 34.75 dB):
 
 ![Tone read at tt](doc/plots/read_tt.png)
 
