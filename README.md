@@ -43,20 +43,20 @@ The figures come from `signoff run signoff/afe.toml` in a `.ci/run` pass in a fr
 
 | Row | Limit | Worst figure | Where | Margin | Source | State |
 |---|---|---|---|---|---|---|
-| gain | 32.5 to 35.5 dB | 34.04 dB (34.04 to 34.76 dB) | ss_cold | 1.54 dB | extracted | met |
+| gain | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76 dB) | tt | 0.74 dB | extracted | met |
 | bandwidth | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | met |
 | highpass | at most 1000 Hz | 657 Hz | ff_hot | 343 Hz | extracted | met |
 | noise | at most 6 nV/√Hz | 5.33 nV/√Hz | tt | 0.67 nV/√Hz | extracted | met |
 | psrr | at least 40 dB | 53.9 dB | ss_cold | 13.9 dB | extracted | met |
 | psrr_mismatch | at least 40 dB | 55.5 dB | tt, 20 samples | 15.5 dB | extracted | met |
-| wake | at most 20 mV | WAKE_WORST | WAKE_WHERE | WAKE_MARGIN | extracted | met |
-| wake_mismatch | at most 20 mV | MC_WORST | tt, 10 samples from each servo start | MC_MARGIN | extracted | met |
-| active_current | at most 3.2 mA | ACTIVE | tt | ACTIVE_MARGIN | extracted | met |
-| sleep_current | at most 1 uA | SLEEP | tt | SLEEP_MARGIN | extracted | met |
-| function_tt | 32.5 to 35.5 dB | FTT | tt | FTT_MARGIN | extracted | met |
-| function | 32.5 to 35.5 dB | FALL | FALL_WHERE | FALL_MARGIN | extracted | met |
+| wake | at most 20 mV | 0.86 mV (0.27 to 0.86 mV) | ff_hot, both servo starts | 19.1 mV | extracted | met |
+| wake_mismatch | at most 20 mV | 1.82 mV (0.28 to 1.82 mV) | tt, 10 samples from each servo start | 18.2 mV | extracted | met |
+| active_current | at most 3.2 mA | 1.99 mA | tt | 1.21 mA | extracted | met |
+| sleep_current | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | met |
+| function_tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | met |
+| function | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76 dB) | tt | 0.74 dB | extracted | met |
 | stability | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | met |
-| startup | at most 5 us | STARTUP | STARTUP_WHERE | STARTUP_MARGIN | schematic (afe_bias is not drawn) | met |
+| startup | at most 5 us | 0.51 us | ss_cold | 4.49 us | schematic (afe_bias is not drawn) | met |
 | model_agreement | at most 0.5 dB | not measured | | | model | pending: the model is not built |
 | snr (stretch) | at least 40 dB | not measured | | | model | pending: the model is not built |
 | logic_bench | 0 failures | not measured | | | RTL | pending: the testbench is not built |
@@ -75,7 +75,7 @@ The drawn blocks have their own configurations. `signoff/afe_lna.toml` holds the
 
 ![afe_servo_ota layout](doc/plots/afe_servo_ota_layout.png)
 
-The startup bench also holds the four references to their windows at every corner (vref_brg and vcm2 within 0.45 to 0.55 V, vref_srv and vcm1 within 0.34 to 0.46 V). Over the 24 crossings of `make crossings` the chain gain stays within 33.11 to 34.90 dB (schematic), and `doc/crossings.csv` lists every figure of that sweep with its limit.
+The startup bench also holds the four references to their windows at every corner (vref_brg and vcm2 within 0.45 to 0.55 V, vref_srv and vcm1 within 0.34 to 0.46 V). `make crossings` ran the block testbenches and the chain's ac and startup benches at all 24 crossings, and its wake run at 17 of them (not yet at the seven fs crossings other than fs, high passives, 1.98 V, -40 °C). The chain gain stays within 33.11 to 34.90 dB and the wake error within 0.34 to 3.65 mV (schematic). `doc/crossings.csv` lists every figure of that sweep with its limit, and one block figure missed there (see `signoff/pending`).
 
 The wake-up at tt from the `.ci/run` pass, with the servo capacitor discharged and at the opposite rail (extracted LNA and servo OTA). The output is within about 1 mV of its final value from 25 us on, and the step into slow mode at 19.5 us moves it by about 1.7 mV:
 

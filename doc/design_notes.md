@@ -112,14 +112,20 @@ Most of the steps fall in the first 60 us, where the clock, the CPU's current pu
 
 Without the marker the simulated sequencer skips or repeats states, however the step is bounded near the clock edges. Gear integration without the marker counted correctly in all four nominal runs above and gave the same wake errors as the trapezoidal rule with the marker to within 0.1 mV (tt from the opposite rail 0.45 mV with each, ss_cold discharged 0.99 mV against 1.09 mV, ff_hot from the opposite rail 0.37 mV with each), but in `signoff sim` of the mismatch run the first two samples at tt asserted ready at 22.5 us and at 5.5 us. The transient benches therefore keep the trapezoidal rule and the 50 ns marker, which now runs only to 24.5 us (44 us in the power bench, whose enable comes at 20 us), and the wake bench saves only the outputs, ready, the supply and vc. A wake run stops with an error when ready is not asserted between 19 and 20.6 us, so a miscounting simulation can never pass as a wake figure.
 
-The `.ci/run` pass in a fresh clone with an empty HOME takes about 80 minutes on 8 cores, against the 40-minute target and the 30-minute aim, so the CI time is not met yet. That figure is projected from the first 20 minutes of the pass, whose runs are timed below. Its wake runs, with the drawn LNA and servo OTA extracted (99 and 150 MOSFETs in place of 27 and 58 schematic instances), took about 13.5 minutes each with eight in parallel, and the 26 of them make up most of the pass. The wall time of each run of that pass, from its run folder:
+The `.ci/run` pass in a fresh clone with an empty HOME took 60 minutes on 8 cores (3,558 s for the tests and the sign-off), with three low-priority simulations of `make crossings` on the same machine, against the 40-minute target and the 30-minute aim. The CI time is not met yet. The runs of that pass took:
 
 | Bench | Runs | Wall time of one run, eight in parallel |
 |---|---|---|
 | ac | 3 | 5 to 7 s |
 | noise | 1 | 4 s |
 | psrr | 23 | 6 to 11 s |
-| wake | 26 | about 816 s |
+| loops | 3 | 72 to 104 s |
+| startup | 3 | 3 to 4 s |
+| power | 1 | 929 s |
+| read | 3 | 803 to 837 s |
+| wake | 26 | 756 to 1,015 s (21,450 s in all) |
+
+Its wake runs, with the drawn LNA and servo OTA extracted (99 and 150 MOSFETs in place of 27 and 58 schematic instances), take 13 to 17 minutes each with eight in parallel, and the 26 of them make up most of the pass. The two layout configurations took about 2 minutes together.
 
 The first 30 us of a wake run, with the marker, take about two thirds of its CPU time. The next steps are a check of the 100 ns marker under mismatch (30% less for that part), and fewer extracted devices (for example the servo OTA's reference diode as 24 fingers of 14/2, 26 MOSFETs less).
 
