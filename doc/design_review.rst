@@ -110,7 +110,7 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - medium
      - Markers only while the sequencer's clock runs (to 24.5 us), a 5 us maximum step in the quiet tail, and only the needed nodes saved.
      - The CPU time of each bench and the CI time, in the design notes
-     - see the design notes
+     - not met: the CI pass took 60 minutes against the 40-minute target, most of it the 26 wake runs with both drawn blocks extracted; listed in ``signoff/pending``
    * - S2
      - The sequencer decoded preset from three flops that change on the same clock edge. At the step into slow mode preset was high for a few ns, which shorted the charged servo capacitor to vref_srv and moved the output by 65 to 90 mV.
      - high
