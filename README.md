@@ -75,7 +75,7 @@ The drawn blocks have their own configurations. `signoff/afe_lna.toml` holds the
 
 ![afe_servo_ota layout](doc/plots/afe_servo_ota_layout.png)
 
-The startup bench also holds the four references to their windows at every corner (vref_brg and vcm2 within 0.45 to 0.55 V, vref_srv and vcm1 within 0.34 to 0.46 V). `make crossings` ran the block testbenches and the chain's ac and startup benches at all 24 crossings, and its wake run at 21 of them (not yet at fs with low passives at 1.62 V and 85 °C, and at 1.98 V and either temperature). The chain gain stays within 33.11 to 34.90 dB and the wake error within 0.32 to 3.65 mV (schematic). `doc/crossings.csv` lists every figure of that sweep with its limit, and one block figure missed there (see `signoff/pending`).
+The startup bench also holds the four references to their windows at every corner (vref_brg and vcm2 within 0.45 to 0.55 V, vref_srv and vcm1 within 0.34 to 0.46 V). `make crossings` ran the block testbenches, the chain's ac and startup benches and one wake run at all 24 crossings. The chain gain stays within 33.11 to 34.90 dB and the wake error within 0.32 to 3.97 mV (schematic). `doc/crossings.csv` lists every figure of that sweep with its limit, and one block figure missed there (see `signoff/pending`).
 
 The wake-up at tt from the `.ci/run` pass, with the servo capacitor discharged and at the opposite rail (extracted LNA and servo OTA). The output is within about 1 mV of its final value from 25 us on, and the step into slow mode at 19.5 us moves it by about 1.7 mV:
 

@@ -10,7 +10,7 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 ## Input stage and bridge driver
 
-**LNA gain over the crossed corners.** The LNA's gain is R_L'/(R_S/2 + 1/gm). At tt, R_S/2 is about 25 ohm and the input pair's 1/gm is 160 ohm, so the resistors set only about 14% of the denominator and the pair's transconductance sets 86%. A 10% change of gm moves the LNA gain by about 0.7 dB. The load R_L' is 1.83 kohm: R_L (2.7 kohm) in parallel with the gain stage's input resistors and about 8 kohm of device output resistance, which nearly halves from -40 to 85 °C. When the LNA took its reference from the main beta multiplier, the chain gain spread from 33.14 to 35.71 dB over the 24 crossings of `make crossings` (schematic), and missed the row at 1.98 V and -40 °C with fs and ff devices. That current rises 5 to 8% from 1.62 to 1.98 V, moves ±8% with the pfet_01v8_lvt threshold, and rises only 1.27 times from -40 to 85 °C. The LNA now takes its reference from a cascoded NMOS beta multiplier in weak inversion inside `afe_bias`, at 40 uA. Its current follows UT/R_B, holds within about 1% over the supply range, does not depend on the PMOS threshold, and is unchanged at tt. The chain gain then spans 33.11 to 34.90 dB over the crossings and 34.02 to 34.75 dB at the locked corners (schematic). The low end is set by the LNA itself at 85 °C and 1.62 V with low resistors, where its gain no longer rises with current. The wake run of `make crossings` gave 0.32 to 3.65 mV at the 21 crossings where it has run (worst at ss, low passives, 1.62 V, -40 °C). With the loop at 5 uA its noise, which reaches the output through the pair's imbalance, raised the chain noise to 6.55 nV/rtHz, so it runs at 40 uA. A 0.15 um power-down PMOS leaked 0.3 uA into the new loop at 85 °C and 1.98 V, so its PMOS clamps are 1 um long.
+**LNA gain over the crossed corners.** The LNA's gain is R_L'/(R_S/2 + 1/gm). At tt, R_S/2 is about 25 ohm and the input pair's 1/gm is 160 ohm, so the resistors set only about 14% of the denominator and the pair's transconductance sets 86%. A 10% change of gm moves the LNA gain by about 0.7 dB. The load R_L' is 1.83 kohm: R_L (2.7 kohm) in parallel with the gain stage's input resistors and about 8 kohm of device output resistance, which nearly halves from -40 to 85 °C. When the LNA took its reference from the main beta multiplier, the chain gain spread from 33.14 to 35.71 dB over the 24 crossings of `make crossings` (schematic), and missed the row at 1.98 V and -40 °C with fs and ff devices. That current rises 5 to 8% from 1.62 to 1.98 V, moves ±8% with the pfet_01v8_lvt threshold, and rises only 1.27 times from -40 to 85 °C. The LNA now takes its reference from a cascoded NMOS beta multiplier in weak inversion inside `afe_bias`, at 40 uA. Its current follows UT/R_B, holds within about 1% over the supply range, does not depend on the PMOS threshold, and is unchanged at tt. The chain gain then spans 33.11 to 34.90 dB over the crossings and 34.02 to 34.75 dB at the locked corners (schematic). The low end is set by the LNA itself at 85 °C and 1.62 V with low resistors, where its gain no longer rises with current. The wake run of `make crossings` gave 0.32 to 3.97 mV at the 24 crossings (worst at fs, low passives, 1.98 V, -40 °C). With the loop at 5 uA its noise, which reaches the output through the pair's imbalance, raised the chain noise to 6.55 nV/rtHz, so it runs at 40 uA. A 0.15 um power-down PMOS leaked 0.3 uA into the new loop at 85 °C and 1.98 V, so its PMOS clamps are 1 um long.
 
 **Start-up figure read from a ringing probe.** With the new LNA reference, the start-up bench's probe current rang by 5 to 10% from step to step under the trapezoidal rule while every node voltage had settled, which read as 9.8 us at ss_cold. The bench uses Gear integration and reads 0.51 us.
 
