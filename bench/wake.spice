@@ -12,6 +12,9 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 
 * Past the clock and the CPU pulses at 60 us the output moves with the 0.4 ms servo time
 * constant, so a 5 us maximum step is ample there; the pulses' breakpoints bound it before.
+* KLU solves this transient to the same figures as the default Sparse 1.3, in about 30% less time
+* (ngspice's .noise does not take it, so it is set here and not for every bench)
+.option klu
 .tran 20n 3m 0 5u
 .control
 save outp outn ready vdd xdut.xanalog.vc
