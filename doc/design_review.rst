@@ -108,9 +108,9 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
    * - W6
      - The CI pass took 67 minutes against a 30-minute aim, with step markers to 60 us, a 1 us maximum step for 3 ms and every node saved.
      - medium
-     - Markers only while the sequencer's clock runs (to 24.5 us), a 5 us maximum step in the quiet tail, and only the needed nodes saved.
+     - A 100 ns marker only while the sequencer's clock runs (from enable to 24.5 us), a 5 us maximum step in the quiet tail, only the needed nodes saved, and the KLU solver in the transient benches.
      - The CPU time of each bench and the CI time, in the design notes
-     - not met: the CI pass took 60 minutes against the 40-minute target, most of it the 26 wake runs with both drawn blocks extracted; listed in ``signoff/pending``
+     - covered: the CI pass in a fresh clone took 30 minutes with both drawn blocks extracted, against 60 minutes with the 50 ns marker and the default solver
    * - S2
      - The sequencer decoded preset from three flops that change on the same clock edge. At the step into slow mode preset was high for a few ns, which shorted the charged servo capacitor to vref_srv and moved the output by 65 to 90 mV.
      - high

@@ -110,24 +110,34 @@ Most of the steps fall in the first 60 us, where the clock, the CPU's current pu
 | Trapezoidal, one marker pulse 30 ns ahead of each clock edge | 5,161 to 6,955 | 187 to 261 s | 19.5 us at ss_cold and ff_hot, but 2.4 us and 20.5 us at tt |
 | Gear, no marker | 7,372 to 7,817 | 345 to 373 s | 19.5 us at tt from both starts, ss_cold and ff_hot (nominal runs) |
 
-Without the marker the simulated sequencer skips or repeats states, however the step is bounded near the clock edges. Gear integration without the marker counted correctly in all four nominal runs above and gave the same wake errors as the trapezoidal rule with the marker to within 0.1 mV (tt from the opposite rail 0.45 mV with each, ss_cold discharged 0.99 mV against 1.09 mV, ff_hot from the opposite rail 0.37 mV with each), but in `signoff sim` of the mismatch run the first two samples at tt asserted ready at 22.5 us and at 5.5 us. The transient benches therefore keep the trapezoidal rule and the 50 ns marker, which now runs only to 24.5 us (44 us in the power bench, whose enable comes at 20 us), and the wake bench saves only the outputs, ready, the supply and vc. A wake run stops with an error when ready is not asserted between 19 and 20.6 us, so a miscounting simulation can never pass as a wake figure.
+Without the marker the simulated sequencer skips or repeats states, however the step is bounded near the clock edges. Gear integration without the marker counted correctly in all four nominal runs above and gave the same wake errors as the trapezoidal rule with the marker to within 0.1 mV (tt from the opposite rail 0.45 mV with each, ss_cold discharged 0.99 mV against 1.09 mV, ff_hot from the opposite rail 0.37 mV with each), but in `signoff sim` of the mismatch run the first two samples at tt asserted ready at 22.5 us and at 5.5 us. The transient benches therefore keep the trapezoidal rule and a marker, and the wake bench saves only the outputs, ready, the supply and vc. A wake run stops with an error when ready is not asserted between 19 and 20.6 us, so a miscounting simulation can never pass as a wake figure.
 
-The `.ci/run` pass in a fresh clone with an empty HOME took 60 minutes on 8 cores (3,558 s for the tests and the sign-off), with three low-priority simulations of `make crossings` on the same machine, against the 40-minute target and the 30-minute aim. The CI time is not met yet. The runs of that pass took:
+The CI pass of the build with the drawn blocks extracted took 60 minutes. One whole wake run at tt from the discharged start, with both drawn blocks extracted (898 MOSFETs, 461 of them in the sequencer's cells), was then timed alone in five variants, five running side by side:
 
-| Bench | Runs | Wall time of one run, eight in parallel |
-|---|---|---|
-| ac | 3 | 5 to 7 s |
-| noise | 1 | 4 s |
-| psrr | 23 | 6 to 11 s |
-| loops | 3 | 72 to 104 s |
-| startup | 3 | 3 to 4 s |
-| power | 1 | 929 s |
-| read | 3 | 803 to 837 s |
-| wake | 26 | 756 to 1,015 s (21,450 s in all) |
+| Variant | Time points | CPU time | Ready | Wake error |
+|---|---|---|---|---|
+| Sparse 1.3, 50 ns marker from 0 to 24.5 us, whole run | 25,438 | 575 s | 19.509 us | 0.763 mV |
+| Same, stopped at 25 us | 17,201 | 343 s | 19.509 us | |
+| Same, stopped at 62 us | 24,848 | 569 s | 19.509 us | |
+| KLU, 50 ns marker | 25,482 | 407 s | 19.509 us | 0.763 mV |
+| Sparse 1.3, 100 ns marker | 19,974 | 495 s | 19.509 us | 0.763 mV |
 
-Its wake runs, with the drawn LNA and servo OTA extracted (99 and 150 MOSFETs in place of 27 and 58 schematic instances), take 13 to 17 minutes each with eight in parallel, and the 26 of them make up most of the pass. The two layout configurations took about 2 minutes together.
+Three fifths of the time go to the first 25 us, where the marker and the clock set the step, and two fifths to the CPU pulses from 25 to 62 us, after each of which the step grows back from 0.1 ns over about 100 points. The 3 ms tail takes about 1%. KLU solves the same matrices in 29% less time with the same time points and the same figure, and the 100 ns marker saves another 14% with the same ready time and figure. The transient benches (wake, read and power) now set `.option klu` in their own decks, because ngspice's `.noise` does not run with KLU, and the marker has 100 ns pulses from enable to t_marker, which also takes the 20 us of sleep out of the power bench's marker.
 
-The first 30 us of a wake run, with the marker, take about two thirds of its CPU time. The next steps are a check of the 100 ns marker under mismatch (30% less for that part), and fewer extracted devices (for example the servo OTA's reference diode as 24 fingers of 14/2, 26 MOSFETs less).
+The `.ci/run` pass of commit 4714877 in a fresh clone with an empty HOME, alone on the machine, took 30 minutes on 8 cores (1,787 s for the tests and the sign-off), against 60 minutes before these two changes and the 30-minute aim. Its figures are those of the pass before to the last digit shown in the README. Every one of its 26 wake runs, the 20 mismatch samples included, asserted ready at 19.51 us. The runs of that pass took:
+
+| Bench | Runs | Wall time of one run, eight in parallel | Before (50 ns marker, Sparse 1.3) |
+|---|---|---|---|
+| ac | 3 | 4 to 5 s | 5 to 7 s |
+| noise | 1 | 4 s | 4 s |
+| psrr | 23 | 5 to 7 s | 6 to 11 s |
+| loops | 3 | 52 to 65 s | 72 to 104 s |
+| startup | 3 | 2 s | 3 to 4 s |
+| power | 1 | 298 s | 929 s |
+| read | 3 | 341 to 367 s | 803 to 837 s |
+| wake | 26 | 349 to 476 s (10,702 s in all) | 756 to 1,015 s (21,450 s in all) |
+
+The two layout configurations took about 2 minutes together. A wake run still takes about 6 minutes of CPU time against the 4 minutes that the plan allowed, and the crossings of `make crossings` were run with the 50 ns marker and Sparse 1.3, before these changes.
 
 ## Wake row, recorded attempts
 
