@@ -5,7 +5,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
 
-.PHONY: all deps build gmid sequencer layout plots demo test unit signoff crossings clean
+.PHONY: all deps build gmid sequencer layout plots curves demo test unit signoff crossings clean
 
 all: build
 
@@ -53,6 +53,26 @@ doc/plots/afe_lna_layout.png: build/layout/afe_lna.gds layout/plot.py
 
 doc/plots/afe_servo_ota_layout.png: build/layout/afe_servo_ota.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
+
+# Datasheet curves of the chain with the drawn blocks extracted, from signoff sim runs
+CURVES := build/curves
+SOURCE = extracted LNA and servo OTA, signoff sim at $(shell git rev-parse --short HEAD)
+
+curves: build
+	rm -rf $(CURVES)
+	signoff sim signoff/afe.toml ac --out $(CURVES)/ac
+	signoff sim signoff/afe.toml psrr --samples 0 --out $(CURVES)/psrr
+	signoff sim signoff/afe.toml noise --out $(CURVES)/noise
+	signoff sim signoff/afe.toml wake --corner tt --samples 0 --out $(CURVES)/wake
+	$(PYTHON) tools/curves.py bode $(CURVES)/ac/spec/ac --picture doc/plots/gain_phase.png \
+	  --title "Gain and phase, bench/ac.spice, $(SOURCE)"
+	$(PYTHON) tools/curves.py psrr $(CURVES)/psrr/spec/psrr --picture doc/plots/psrr.png \
+	  --title "PSRR, bench/psrr.spice, $(SOURCE)"
+	$(PYTHON) tools/curves.py noise $(CURVES)/noise/spec/noise/tt/noise.dat --picture doc/plots/noise_tt.png \
+	  --title "Input-referred noise at tt, bench/noise.spice, $(SOURCE)"
+	$(PYTHON) tools/curves.py step discharged=$(CURVES)/wake/spec/wake/tt_servo_start_0 \
+	  "opposite rail=$(CURVES)/wake/spec/wake/tt_servo_start_1" --picture doc/plots/slow_step_tt.png \
+	  --title "Step into slow mode at tt, bench/wake.spice, $(SOURCE)"
 
 # Main job: wake-up and tone read at tt, with plots
 demo: build

@@ -16,6 +16,8 @@ xdut vdd 0 en preset fast mid settle inp inn brg outp outn afe_analog
 optran 1 1 1 1u 10m 0
 ac dec 40 10 100meg
 let gain = db(v(outp)-v(outn))
+let phase = 180/pi*cph(v(outp)-v(outn))
+wrdata ac.dat gain phase
 meas ac gain_db find gain at=100k
 let corner = gain_db - 3
 meas ac f_high when gain=$&corner fall=last

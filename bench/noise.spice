@@ -21,5 +21,11 @@ let vn_nv = inoise_spectrum*1e9
 let vn_frequency = frequency
 echo "vn_nv = $&vn_nv"
 echo "vn_frequency_hz = $&vn_frequency"
+
+* Density from 100 Hz to 10 MHz for the datasheet
+* The single point above made no integrated plot, so this sweep's spectrum is noise2
+noise v(outp,outn) vsig dec 10 100 10meg
+setplot noise2
+wrdata noise.dat inoise_spectrum
 .endc
 .end

@@ -23,6 +23,7 @@ alter vsig acmag=0
 alter vsupply acmag=1
 ac dec 20 100 10meg
 let rejection = ac1.signal - db(v(outp)-v(outn))
+wrdata psrr.dat rejection
 meas ac psrr_db min rejection from=1k to=1meg
 .endc
 .end
