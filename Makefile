@@ -56,7 +56,7 @@ doc/plots/afe_servo_ota_layout.png: build/layout/afe_servo_ota.gds layout/plot.p
 
 # Datasheet curves of the chain with the drawn blocks extracted, from signoff sim runs
 CURVES := build/curves
-SOURCE = extracted LNA and servo OTA, signoff sim at $(shell git rev-parse --short HEAD)
+SOURCE := extracted LNA and servo OTA, signoff sim at $(shell git rev-parse --short HEAD)
 
 curves: build
 	rm -rf $(CURVES)

@@ -173,7 +173,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", type=Path, default=RTL)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
+    parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/sequencer_bench"))
     parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds for each iverilog or vvp call")
     args = parser.parse_args(argv)
 
