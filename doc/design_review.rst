@@ -3,7 +3,7 @@ Design review of athmr-afe
 
 The plan was reviewed against the specification before design work started, by reviewers who had no part in it. Each row is a failing case that was shown by hand, the fix that the design carries, and the check that covers it. The state says whether that check runs in CI now.
 
-Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``).
+Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``). Rows L1 onwards are failures met while the sequencer's verification, its flow and the model were built, which the plan had not foreseen.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - high
      - The clock and the CPU pulses stop at 60 us and the run goes on to 3 ms. The final value is the mean of the last 0.1 ms, and the error is the largest distance from it after 25 us.
      - ``wake`` and ``wake_mismatch``; ``tests/test_measure.py`` (50 mV residual reads 50 mV, settled reads under 1 mV, missing or garbled waveform fails)
-     - covered; the rows themselves are missed and pending
+     - covered; both rows are met
    * - R2
      - Without a reset of its own, the sequencer misses a drop of en that comes within two clock cycles of the clock stopping. Ready stays high, the next wake skips preset and fast, and a railed servo capacitor holds the output at a rail for milliseconds.
      - high
      - en low clears every flop asynchronously, the synchroniser included, and the state leaves reset only through the synchroniser.
      - ``logic_bench`` (en falling after the clock stops, a 0.3 us drop of en at 8 us) and ``logic_reset``
-     - RTL has the fix; the testbench and reset test are pending
+     - covered; ``tb/afe_sequencer_tb.sv`` runs both cases, and the reset test runs on the RTL and the synthesised netlist
    * - R3
      - With vc on a drain of a five-transistor OTA, vc cannot rise above about 0.44 V in slow mode at ff_hot, where one sign of the imbalance needs 0.56 V. The output walks off after the step-down.
      - high
@@ -62,7 +62,7 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - medium
      - Under 30 fC for each step; the mid corner raised to 50 kHz and its phase lengthened to 8 us.
      - ``wake`` at every corner and under mismatch
-     - runs in CI; the charge step into slow mode is 4 to 8 fC on the servo block testbench, but both wake rows are missed and pending
+     - covered; 8.2 to 11.3 fC into slow mode on the servo block testbench, and both wake rows are met
    * - R9
      - The simulation budget counted only the wake runs, at an unmeasured 3 minutes each.
      - medium
@@ -91,8 +91,8 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - Preset ended before the reference taps settled, and the 15 us filters carried the residue past the step into slow mode.
      - high
      - The sequencer's fifth output, settle, keeps both filter bypasses closed until ready; the preset switch on vc stays on preset.
-     - ``wake`` from both servo starts at every corner; the sequencer's own testbench is not built yet
-     - covered by the wake rows; the testbench is pending
+     - ``wake`` from both servo starts at every corner; ``logic_bench``, whose model checks settle at every sampled time
+     - covered
    * - W4
      - The LNA's gain is set mostly by 1/gm (about 187 ohm) rather than by its 25 ohm of degeneration, so it spreads further than the locked corners show, and crossings inside the specification's ranges fall outside 32.5 to 35.5 dB.
      - high
@@ -115,11 +115,17 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - The sequencer decoded preset from three flops that change on the same clock edge. At the step into slow mode preset was high for a few ns, which shorted the charged servo capacitor to vref_srv and moved the output by 65 to 90 mV.
      - high
      - Preset follows one sticky flop, so every sequencer output is a single flop or en combined with one flop.
-     - ``wake`` at every corner; the sequencer's testbench is pending
-     - covered by the wake rows
+     - ``wake`` at every corner; ``logic_bench``, which compares every output with its model 10 ns after each clock edge
+     - covered
    * - X1
      - At fs with low passives, 1.98 V and 85 °C, the main beta multiplier's reference current to afe_gain is 15.66 uA, over the 15.5 uA that the project's own block limit allows. The chain rows hold there.
      - low
      - None yet. The current follows the main core, which the LNA fix left unchanged.
      - ``make crossings`` (``afe_bias_refs``)
+     - open, listed in ``signoff/pending``
+   * - L1
+     - The microcontroller drives en with a 2 ns edge through 100 ohm, but the slow library (ss, -40 °C, 1.60 V) limits the input transition of the sequencer's first cells to 1.5 ns. With a 1.5 ns edge on en the routed sequencer already showed a slew violation at its input buffer.
+     - low
+     - None yet. The flow times en with a 1.0 ns edge. en needs a buffer or Schmitt trigger of its own in front of the sequencer, as the clock has in ``afe_clock_rx``.
+     - ``flow_setup`` and ``flow_hold`` with the edge in ``flow/afe_sequencer.sdc``; the wake rows, which drive en with the 2 ns edge on transistors
      - open, listed in ``signoff/pending``

@@ -80,6 +80,16 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **Noise figure read from a noise plot.** ngspice's `meas` does not read the noise plot, so `bench/noise.spice` runs `.noise` at the single frequency of 100 kHz and prints that point.
 
+## Sequencer verification and flow
+
+**Unknown outputs of the RTL after power-up.** The RTL clears its flops on the falling edge of en, as asynchronous resets are written. An Icarus run that holds en low from time zero with the clock stopped has no such edge, so the RTL's outputs stayed unknown for good, even after en rose. The netlist's flop models clear on the level, as the silicon does. Both testbenches therefore start with en unknown for a 100 to 200 ns supply ramp and then drive it low, which is how a microcontroller's pin comes up. The reset test then reads no unknown output on the RTL or the netlist, with the clock stopped low, stopped high or running.
+
+**`$isunknown` in Icarus 13.** It returned 1 for a concatenation or a sum even when every bit was known. The testbenches compare each bit with `=== 0` and `=== 1` instead.
+
+**Bound on en in the flow.** en has no fixed phase to the clock, so its recovery and removal checks are replaced by a bound from the clock edge to every flop's reset pin and to preset and settle. A 20 ns bound could not be met once the 12 ns GPIO delay and the 10 ns output budget were counted (-3.7 ns), and it is 30 ns. A 1.5 ns edge on en sat at the slow library's 1.5 ns transition limit and left a slew violation at the input buffer. The flow now times en with a 1.0 ns edge, while the benches drive it with 2 ns, which review row L1 keeps open.
+
+**KLU and `.noise`.** ngspice's `.noise` stops with an error under `option klu`, so KLU is set in the transient decks only.
+
 ## Layout
 
 Both drawn blocks come from short gdstk scripts in `layout/`, checked by `signoff run signoff/afe_lna.toml` and `signoff/afe_servo_ota.toml` (Magic's and KLayout's DRC, Magic extraction and netgen LVS, capacitance only).
