@@ -5,7 +5,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
 
-.PHONY: all deps build gmid sequencer layout plots curves demo test unit signoff crossings clean
+.PHONY: all deps build gmid sequencer layout plots curves records demo test unit signoff crossings clean
 
 all: build
 
@@ -73,6 +73,14 @@ curves: build
 	$(PYTHON) tools/curves.py step discharged=$(CURVES)/wake/spec/wake/tt_servo_start_0 \
 	  "opposite rail=$(CURVES)/wake/spec/wake/tt_servo_start_1" --picture doc/plots/slow_step_tt.png \
 	  --title "Step into slow mode at tt, bench/wake.spice, $(SOURCE)"
+
+# Model records at every corner (gain and phase, noise, offset, SNR), with the model's parameters
+# from the model bench's block simulations
+records: build
+	rm -rf build/records
+	signoff sim signoff/afe.toml model --out build/records
+	$(PYTHON) model/records.py build/records/spec/model --out doc/records --picture doc/plots/model_records.png \
+	  --source "$(SOURCE)"
 
 # Main job: wake-up and tone read at tt, with plots
 demo: build
