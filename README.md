@@ -39,7 +39,7 @@ The sequencer starts on en and runs from the microcontroller's 1 MHz clock. Pres
 
 ## Results
 
-The figures come from `signoff run signoff/afe.toml` in a `.ci/run` pass in a fresh clone (the run of `make test`). `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
+The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The transistor figures come from `signoff run signoff/afe.toml` in a `.ci/run` pass in a fresh clone (the run of `make test`), and the model, sequencer and flow figures from `signoff sim` of their benches. `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
 
 | Row | Limit | Worst figure | Where | Margin | Source | State |
 |---|---|---|---|---|---|---|
@@ -57,12 +57,13 @@ The figures come from `signoff run signoff/afe.toml` in a `.ci/run` pass in a fr
 | function | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76 dB) | tt | 0.74 dB | extracted | met |
 | stability | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | met |
 | startup | at most 5 us | 0.51 us | ss_cold | 4.49 us | schematic (afe_bias is not drawn) | met |
-| model_agreement | at most 0.5 dB | not measured | | | model | pending: the model is not built |
-| snr (stretch) | at least 40 dB | not measured | | | model | pending: the model is not built |
-| logic_bench | 0 failures | not measured | | | RTL | pending: the testbench is not built |
-| logic_reset | 0 unknown outputs | not measured | | | RTL | pending: the reset test is not built |
-| flow_setup, flow_hold | at least 0 ns | not measured | | | routed netlist | pending: the flow is not built |
-| flow_route | 0 violations | not measured | | | routed netlist | pending: the flow is not built |
+| model_agreement | at most 0.5 dB | 0.011 dB (0.002 to 0.011 dB) | ff_hot | 0.49 dB | model against extracted | met |
+| snr (stretch) | at least 40 dB | 41.4 dB (41.4 to 41.8 dB) | ff_hot | 1.4 dB | model | met |
+| logic_bench | 0 failures | 0 in 44,746 checks | | | RTL | met |
+| logic_reset | 0 unknown outputs | 0 in 73,932 samples | | | RTL and netlist | met |
+| flow_setup | at least 0 ns | 5.695 ns | slow | 5.695 ns | routed sequencer | met |
+| flow_hold | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | met |
+| flow_route | 0 violations | 0 | | | routed sequencer | met |
 
 The drawn blocks have their own configurations. `signoff/afe_lna.toml` holds the LNA's gain in the front end at 100 kHz to 17.7 to 20.5 dB (19.16 to 19.91 dB, extracted), and `signoff/afe_servo_ota.toml` holds the servo OTA's slow-mode transconductance to 10 to 35 nS (18.4 to 19.1 nS, extracted). Both pass Magic's and KLayout's DRC and netgen's LVS.
 
@@ -91,7 +92,7 @@ The gm/ID curves that the devices were sized from are in `doc/plots/gmid.png` (s
 
 ## Getting started
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout, Python 3, and the sign-off command `signoff`, which the machine provides. `signoff` judges every row of the specification, and the layouts' DRC and LVS. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3, and the sign-off command `signoff`, which the machine provides. `signoff` judges every row of the specification, and the layouts' DRC and LVS. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
 
 On a fresh machine, these two commands do all the set-up:
 
@@ -101,6 +102,8 @@ make test     # the project's tests and signoff run on every configuration in si
 ```
 
 Both first install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk) and build the sequencer netlist and the two layouts under `build/`. `make demo` runs the tone read and the wake-up side by side, prints the tone gain and the wake-up error, and writes `build/demo/read.png` and `build/demo/wake.png`. `make test` runs `pytest` on `tests/`, then `signoff run` on `signoff/afe.toml`, `signoff/afe_lna.toml` and `signoff/afe_servo_ota.toml`, and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make build` and `make test`.
+
+`make curves` reruns the ac, psrr, noise and wake benches with `signoff sim` and redraws the datasheet's curves, and `make records` runs the model bench at the three corners and writes the model's records to `doc/records/` and `doc/plots/model_records.png`. `python3 tools/sequencer_bench.py` runs the sequencer's testbench and reset test, and `python3 flow/run.py` the sequencer's flow.
 
 `make crossings` runs each block testbench, the chain's `ac` and `startup` benches and one wake-up at the 24 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings.csv` (schematic). `make plots` redraws the layout plots in `doc/plots/`.
 
@@ -112,9 +115,12 @@ While you work, run one bench at one corner with `signoff sim signoff/afe.toml B
 |---|---|
 | `spice/` | One hand-written subcircuit for each block |
 | `rtl/` | The sequencer in SystemVerilog |
+| `tb/` | The sequencer's self-checking testbench and reset test |
+| `flow/` | The sequencer's OpenROAD flow configuration, constraints and script |
+| `model/` | The behavioural model of the chain, its bench and its records |
 | `layout/` | gdstk scripts that draw `afe_lna` and `afe_servo_ota`, with their shared primitives |
 | `bench/` | ngspice testbenches of the limits, the board around the chip (`board.inc`, `mcu.inc`), and block testbenches in `bench/blocks/` |
 | `tools/` | gm/ID tables, netlist conversion of the sequencer, measurements, the loop-gain bench, the crossed-corner sweep and the demonstration |
 | `signoff/` | The locked limits, the sign-off configurations, the crossings and the open items |
-| `doc/` | Design notes, the design review table, the crossed-corner table and plots |
+| `doc/` | The datasheet, design notes, the design review table, the crossed-corner table, the model's records and plots |
 | `tests/` | Tests of the measurements and scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -1,6 +1,6 @@
 # athmr-afe datasheet
 
-athmr-afe is a power-gated read front end for a 240 Ω magnetoresistive sensor bridge, built from SKY130 transistors to sit beside a microcontroller on its 1.8 V rail. It holds the bridge top at 0.5 V, amplifies the bridge's differential signal by 34 dB, removes the bridge's DC imbalance with a slow servo loop, and drives an ADC with 5 pF per side. You enable it with one pin and clock it from the microcontroller's 1 MHz clock. About 19 us after enable it asserts ready, and from 25 us after enable its output is valid, whatever charge the servo capacitor held while it slept.
+athmr-afe is a power-gated read front end for a 240 Ω magnetoresistive sensor bridge, built from SKY130 transistors to sit beside a microcontroller on its 1.8 V rail. It holds the bridge top at about 0.5 V, amplifies the bridge's differential signal by 34 dB, removes the bridge's DC imbalance with a slow servo loop, and drives an ADC with 5 pF per side. You enable it with one pin and clock it from the microcontroller's 1 MHz clock. About 18.5 us after enable it asserts ready, and from 25 us after enable its output is valid, whatever charge the servo capacitor held while it slept.
 
 The servo's long time constant comes from scaling its OTA's tail current down to about 1 nA, not from a large capacitor. On enable, the servo capacitor is first held at its neutral point, then the loop runs at a high corner to acquire the bridge imbalance, and is stepped down twice to its final corner of a few hundred hertz.
 
@@ -23,7 +23,7 @@ The servo's long time constant comes from scaling its OTA's tail current down to
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 °C |
-| Bridge | 240 Ω arms, imbalance up to ±5 mV at the mid-points |
+| Bridge | 240 Ω arms, imbalance of ±5 mV at the mid-points; the servo cancels up to ±8.3 mV at every corner (model) |
 | Load | 5 pF per output to ground |
 | Clock | 1 MHz from a GPIO, edges of a few ns |
 
@@ -34,17 +34,50 @@ The sequencer counts rising clock edges after en rises. Its first two edges sync
 | Phase | Rising clock edges after en | Time after en at 1 MHz | Servo |
 |---|---|---|---|
 | Preset | 0 to 5 | 0 to about 5 us | vc held at vref_srv, reference filters bypassed (settle) |
-| Fast | 5 to 11 | about 5 to 11 us | tail about 0.85 uA, high-pass corner near 300 kHz |
-| Mid | 11 to 19 | about 11 to 19 us | tail about 0.14 uA, high-pass corner near 50 kHz |
-| Slow (ready) | from 19 | from about 19 us | tail about 1.1 nA, high-pass corner 310 to 660 Hz |
+| Fast | 5 to 11 | about 5 to 11 us | tail about 0.8 uA, high-pass corner 160 to 320 kHz (model) |
+| Mid | 11 to 19 | about 11 to 19 us | tail about 0.15 uA, high-pass corner 26 to 65 kHz (model) |
+| Slow (ready) | from 19 | from about 19 us | tail about 1.1 nA, high-pass corner 314 to 657 Hz (extracted) |
 
 The output is within 20 mV of its final value from 25 us after enable on. The step into slow mode moves it by about 2 mV, as the curve below shows.
 
 ## Results
 
-Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. The transistor figures are from `signoff run signoff/afe.toml` in the `.ci/run` pass named below.
+Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. The transistor figures are from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 4714877, and the model, sequencer and flow figures from `signoff sim` of their benches at commit cf57424, in which the transistor benches are those of 4714877 with data files added.
 
-RESULTS_TABLE
+| Row | Limit | Figure (range) | Worst corner | Margin | Source | Run |
+|---|---|---|---|---|---|---|
+| Gain at 100 kHz | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4714877 |
+| Upper -3 dB corner into 5 pF | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | `.ci/run` of 4714877 |
+| High-pass corner, slow mode | at most 1000 Hz | 657 Hz (314 to 657) | ff_hot | 343 Hz | extracted | `.ci/run` of 4714877 |
+| Input-referred noise at 100 kHz | at most 6 nV/√Hz | 5.33 nV/√Hz | tt | 0.67 nV/√Hz | extracted | `.ci/run` of 4714877 |
+| PSRR, 1 kHz to 1 MHz | at least 40 dB | 53.9 dB (53.9 to 57.6) | ss_cold | 13.9 dB | extracted | `.ci/run` of 4714877 |
+| PSRR under mismatch | at least 40 dB | 55.5 dB, 20 samples | tt | 15.5 dB | extracted | `.ci/run` of 4714877 |
+| Wake-up error from 25 us | at most 20 mV | 0.86 mV (0.27 to 0.86) | ff_hot, opposite rail | 19.1 mV | extracted | `.ci/run` of 4714877 |
+| Wake-up error under mismatch | at most 20 mV | 1.82 mV (0.28 to 1.82), 10 samples from each start | tt, opposite rail | 18.2 mV | extracted | `.ci/run` of 4714877 |
+| Active current, bridge excluded | at most 3.2 mA | 1.99 mA | tt | 1.21 mA | extracted | `.ci/run` of 4714877 |
+| Power-down current, clock stopped | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | `.ci/run` of 4714877 |
+| Tone gain after wake-up, tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | `.ci/run` of 4714877 |
+| Tone gain after wake-up | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4714877 |
+| Phase margin, worst loop | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | `.ci/run` of 4714877 |
+| Bias start-up to 5% | at most 5 us | 0.51 us | ss_cold | 4.49 us | schematic | `.ci/run` of 4714877 |
+| Model gain against transistors at 100 kHz | at most 0.5 dB | 0.011 dB (0.002 to 0.011) | ff_hot | 0.49 dB | model and extracted | `signoff sim` at cf57424 |
+| In-band SNR, 1 mV tone (stretch) | at least 40 dB | 41.4 dB (41.4 to 41.8) | ff_hot | 1.4 dB | model | `signoff sim` at cf57424 |
+| Sequencer testbench failures | 0 | 0 in 44,746 checks | | | RTL | `signoff sim` at cf57424 |
+| Unknown sequencer outputs after reset | 0 | 0 in 73,932 samples | | | RTL and netlist | `signoff sim` at cf57424 |
+| Setup slack, slow and fast, 5% derate | at least 0 ns | 5.695 ns | slow | 5.695 ns | routed sequencer | `signoff sim` at cf57424 |
+| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | `signoff sim` at cf57424 |
+| Routing and antenna violations | 0 | 0 | | | routed sequencer | `signoff sim` at cf57424 |
+
+The model's gain agrees with the transistors so closely partly by construction: the model bench reads the pair's gm and the LNA's output resistance at the same operating point as the chain, so the comparison checks the split of the chain into its stages, the gain stage's finite loop gain, the buffers and the servo's high-pass at 100 kHz, and not a prediction from device sizes. The model's own figures at the three corners are below, next to the transistors' where the benches read the same figure.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Gain at 100 kHz, model / transistors | 34.755 / 34.760 dB | 34.037 / 34.039 dB | 34.072 / 34.084 dB | model, extracted |
+| Upper corner, model / transistors | 9.56 / 9.68 MHz | 7.63 / 7.59 MHz | 11.21 / 11.63 MHz | model, extracted |
+| High-pass corner in slow mode, model / transistors | 489 / 483 Hz | 315 / 313 Hz | 666 / 657 Hz | model, extracted |
+| High-pass corner in fast and mid mode | 240 kHz, 47 kHz | 158 kHz, 26 kHz | 320 kHz, 65 kHz | model |
+| Input-referred noise at 100 kHz | 5.75 nV/√Hz | 5.81 nV/√Hz | 5.98 nV/√Hz | model |
+| Output offset, model / transistors | -3.41 / -3.38 mV | -1.59 / -1.58 mV | -4.97 / -4.93 mV | model, extracted |
 
 Beyond the three locked corners, `make crossings` ran the block testbenches, the chain's ac and startup benches and one wake-up at the 24 crossings of ss, ff, sf and fs with 1.62 and 1.98 V, -40 and 85 °C, and the passives at the other extreme from the transistors (schematic, 50 ns step marker and the default solver). The chain gain stays within 33.11 to 34.90 dB and the wake-up error within 0.32 to 3.97 mV there. One block figure misses the project's own limit: afe_bias's reference current to afe_gain is 15.66 uA against 15.5 uA at fs, low passives, 1.98 V and 85 °C, where the chain rows still hold. `doc/crossings.csv` lists every figure with its limit.
 
@@ -74,7 +107,9 @@ The step into slow mode at tt, output and servo capacitor voltage (extracted, `m
 
 ![Step into slow mode](plots/slow_step_tt.png)
 
-MODEL_CURVES
+The model's records at the three corners, gain in slow mode, input-referred amplifier noise, the output offset that the servo leaves against the bridge imbalance, and the SNR against the tone amplitude (model, `make records`; the tables are in `doc/records/`):
+
+![Model records](plots/model_records.png)
 
 ## Layouts
 
@@ -93,8 +128,10 @@ The servo OTA has matched mirrors and tail units in guard rings (`layout/afe_ser
 
 ![afe_servo_ota layout](plots/afe_servo_ota_layout.png)
 
-ROUTED_SEQUENCER
+The sequencer runs through the kit's stock OpenROAD flow for sky130hd (`flow/run.py`), 45 cells with 11 flops on a 50 x 50 um die, routed with no violation:
+
+![Routed sequencer](plots/afe_sequencer_routed.png)
 
 ## Using the block
 
-Hold en low while the microcontroller sleeps, and keep clk stopped. The front end then draws about 6 nA. To read the bridge, raise en and run the clock until ready is high. Wait 5 us after ready before the first conversion. The clock may stop after ready, and the CPU may run on the same rail. A read of a 1 mV, 100 kHz tone after wake-up gives 34.0 to 34.8 dB of gain at the three corners.
+Hold en low while the microcontroller sleeps, and keep clk stopped. The front end then draws about 6 nA. To read the bridge, raise en and run the clock until ready is high. Wait 5 us after ready before the first conversion. The clock may stop after ready, and the CPU may run on the same rail. The transistor benches drive en with a 2 ns edge through 100 Ω, but the routed sequencer is timed with a 1.0 ns edge on en, because the slow library limits its input cells to 1.5 ns, so keep the edge on en short. A read of a 1 mV, 100 kHz tone after wake-up gives 34.0 to 34.8 dB of gain at the three corners.
