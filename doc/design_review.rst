@@ -129,3 +129,9 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - None yet. The flow times en with a 1.0 ns edge. en needs a buffer or Schmitt trigger of its own in front of the sequencer, as the clock has in ``afe_clock_rx``.
      - ``flow_setup`` and ``flow_hold`` with the edge in ``flow/afe_sequencer.sdc``; the wake rows, which drive en with the 2 ns edge on transistors
      - open, listed in ``signoff/pending``
+   * - L2
+     - The model fits each noise source as a white level with a 1/f corner, which cannot follow the references' noise through their RC filters. Its input-referred noise at 100 kHz reads 0.4 to 0.5 nV/√Hz above .noise, and its spectrum strays by up to 1.6 dB near 3 kHz.
+     - low
+     - None. The error lies on the pessimistic side at 100 kHz, and the model bench prints it as ``model_noise_fit_error_db``.
+     - ``model`` at every corner
+     - accepted

@@ -13,7 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
 import afe_model  # noqa: E402
+from loops import joined  # noqa: E402
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NOISE_FREQUENCIES = tuple(np.logspace(2, 6, 9))
@@ -35,17 +37,6 @@ def say(text):
 
 
 # Netlist
-
-def joined(text):
-    """Lines with continuations folded in."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def subcircuits(text):
     """Body lines of each .subckt, by lower-case name."""

@@ -39,7 +39,7 @@ The sequencer starts on en and runs from the microcontroller's 1 MHz clock. Pres
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The transistor figures come from `signoff run signoff/afe.toml` in a `.ci/run` pass in a fresh clone (the run of `make test`), and the model, sequencer and flow figures from `signoff sim` of their benches. `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
+The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The figures come from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone (the run of `make test`), which ended in SIGNOFF PASS on all three configurations. `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
 
 | Row | Limit | Worst figure | Where | Margin | Source | State |
 |---|---|---|---|---|---|---|

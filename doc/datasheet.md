@@ -42,31 +42,31 @@ The output is within 20 mV of its final value from 25 us after enable on. The st
 
 ## Results
 
-Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. The transistor figures are from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 4714877, and the model, sequencer and flow figures from `signoff sim` of their benches at commit cf57424, in which the transistor benches are those of 4714877 with data files added.
+Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone, whose last line was SIGNOFF PASS.
 
 | Row | Limit | Figure (range) | Worst corner | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4714877 |
-| Upper -3 dB corner into 5 pF | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | `.ci/run` of 4714877 |
-| High-pass corner, slow mode | at most 1000 Hz | 657 Hz (314 to 657) | ff_hot | 343 Hz | extracted | `.ci/run` of 4714877 |
-| Input-referred noise at 100 kHz | at most 6 nV/√Hz | 5.33 nV/√Hz | tt | 0.67 nV/√Hz | extracted | `.ci/run` of 4714877 |
-| PSRR, 1 kHz to 1 MHz | at least 40 dB | 53.9 dB (53.9 to 57.6) | ss_cold | 13.9 dB | extracted | `.ci/run` of 4714877 |
-| PSRR under mismatch | at least 40 dB | 55.5 dB, 20 samples | tt | 15.5 dB | extracted | `.ci/run` of 4714877 |
-| Wake-up error from 25 us | at most 20 mV | 0.86 mV (0.27 to 0.86) | ff_hot, opposite rail | 19.1 mV | extracted | `.ci/run` of 4714877 |
-| Wake-up error under mismatch | at most 20 mV | 1.82 mV (0.28 to 1.82), 10 samples from each start | tt, opposite rail | 18.2 mV | extracted | `.ci/run` of 4714877 |
-| Active current, bridge excluded | at most 3.2 mA | 1.99 mA | tt | 1.21 mA | extracted | `.ci/run` of 4714877 |
-| Power-down current, clock stopped | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | `.ci/run` of 4714877 |
-| Tone gain after wake-up, tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | `.ci/run` of 4714877 |
-| Tone gain after wake-up | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4714877 |
-| Phase margin, worst loop | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | `.ci/run` of 4714877 |
-| Bias start-up to 5% | at most 5 us | 0.51 us | ss_cold | 4.49 us | schematic | `.ci/run` of 4714877 |
-| Model gain against transistors at 100 kHz | at most 0.5 dB | 0.011 dB (0.002 to 0.011) | ff_hot | 0.49 dB | model and extracted | `signoff sim` at cf57424 |
-| In-band SNR, 1 mV tone (stretch) | at least 40 dB | 41.4 dB (41.4 to 41.8) | ff_hot | 1.4 dB | model | `signoff sim` at cf57424 |
-| Sequencer testbench failures | 0 | 0 in 44,746 checks | | | RTL | `signoff sim` at cf57424 |
-| Unknown sequencer outputs after reset | 0 | 0 in 73,932 samples | | | RTL and netlist | `signoff sim` at cf57424 |
-| Setup slack, slow and fast, 5% derate | at least 0 ns | 5.695 ns | slow | 5.695 ns | routed sequencer | `signoff sim` at cf57424 |
-| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | `signoff sim` at cf57424 |
-| Routing and antenna violations | 0 | 0 | | | routed sequencer | `signoff sim` at cf57424 |
+| Gain at 100 kHz | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 7eaef08 |
+| Upper -3 dB corner into 5 pF | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | `.ci/run` of 7eaef08 |
+| High-pass corner, slow mode | at most 1000 Hz | 657 Hz (314 to 657) | ff_hot | 343 Hz | extracted | `.ci/run` of 7eaef08 |
+| Input-referred noise at 100 kHz | at most 6 nV/√Hz | 5.33 nV/√Hz | tt | 0.67 nV/√Hz | extracted | `.ci/run` of 7eaef08 |
+| PSRR, 1 kHz to 1 MHz | at least 40 dB | 53.9 dB (53.9 to 57.6) | ss_cold | 13.9 dB | extracted | `.ci/run` of 7eaef08 |
+| PSRR under mismatch | at least 40 dB | 55.5 dB, 20 samples | tt | 15.5 dB | extracted | `.ci/run` of 7eaef08 |
+| Wake-up error from 25 us | at most 20 mV | 0.86 mV (0.27 to 0.86) | ff_hot, opposite rail | 19.1 mV | extracted | `.ci/run` of 7eaef08 |
+| Wake-up error under mismatch | at most 20 mV | 1.82 mV (0.28 to 1.82), 10 samples from each start | tt, opposite rail | 18.2 mV | extracted | `.ci/run` of 7eaef08 |
+| Active current, bridge excluded | at most 3.2 mA | 1.99 mA | tt | 1.21 mA | extracted | `.ci/run` of 7eaef08 |
+| Power-down current, clock stopped | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | `.ci/run` of 7eaef08 |
+| Tone gain after wake-up, tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | `.ci/run` of 7eaef08 |
+| Tone gain after wake-up | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 7eaef08 |
+| Phase margin, worst loop | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | `.ci/run` of 7eaef08 |
+| Bias start-up to 5% | at most 5 us | 0.51 us | ss_cold | 4.49 us | schematic | `.ci/run` of 7eaef08 |
+| Model gain against transistors at 100 kHz | at most 0.5 dB | 0.011 dB (0.002 to 0.011) | ff_hot | 0.49 dB | model and extracted | `.ci/run` of 7eaef08 |
+| In-band SNR, 1 mV tone (stretch) | at least 40 dB | 41.4 dB (41.4 to 41.8) | ff_hot | 1.4 dB | model | `.ci/run` of 7eaef08 |
+| Sequencer testbench failures | 0 | 0 in 44,746 checks | | | RTL | `.ci/run` of 7eaef08 |
+| Unknown sequencer outputs after reset | 0 | 0 in 73,932 samples | | | RTL and netlist | `.ci/run` of 7eaef08 |
+| Setup slack, slow and fast, 5% derate | at least 0 ns | 5.695 ns | slow | 5.695 ns | routed sequencer | `.ci/run` of 7eaef08 |
+| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | `.ci/run` of 7eaef08 |
+| Routing and antenna violations | 0 | 0 | | | routed sequencer | `.ci/run` of 7eaef08 |
 
 The model's gain agrees with the transistors so closely partly by construction: the model bench reads the pair's gm and the LNA's output resistance at the same operating point as the chain, so the comparison checks the split of the chain into its stages, the gain stage's finite loop gain, the buffers and the servo's high-pass at 100 kHz, and not a prediction from device sizes. The model's own figures at the three corners are below, next to the transistors' where the benches read the same figure.
 

@@ -90,6 +90,14 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **KLU and `.noise`.** ngspice's `.noise` stops with an error under `option klu`, so KLU is set in the transient decks only.
 
+## Behavioural model
+
+`model/bench.py` takes the model's parameters from four small simulations at the corner it runs at: the passives alone, the chain with the servo loop opened at vc and vc held where the servo would hold it, the servo OTA alone in each mode, and the whole chain's .ac of `bench/ac.spice`. The pair's gm and the LNA's output resistance come from the same operating point as the chain, so the model's gain at 100 kHz agrees with the transistors to 0.002 to 0.011 dB partly by construction. The agreement checks the split of the chain into its stages, the gain stage's finite loop gain, the buffers and the servo's high-pass, and not a prediction from device sizes.
+
+**Noise of the references.** Each source is fitted as a white level with a 1/f corner, but the references' noise passes through RC filters, which that form cannot follow. The model reads 0.4 to 0.5 nV/rtHz high at 100 kHz (5.75 against 5.33 nV/rtHz from .noise at tt), and the fitted total strays by up to 1.6 dB near 3 kHz. The bench prints the largest stray as `model_noise_fit_error_db`. The SNR of 41.4 to 41.8 dB is therefore slightly pessimistic.
+
+**Servo range.** The offset curve clips vc at the ±0.3 V of the plan, typed in and not simulated, and takes only the systematic offset, with no mismatch samples.
+
 ## Layout
 
 Both drawn blocks come from short gdstk scripts in `layout/`, checked by `signoff run signoff/afe_lna.toml` and `signoff/afe_servo_ota.toml` (Magic's and KLayout's DRC, Magic extraction and netgen LVS, capacitance only).
@@ -146,6 +154,8 @@ The `.ci/run` pass of commit 4714877 in a fresh clone with an empty HOME, alone 
 | power | 1 | 298 s | 929 s |
 | read | 3 | 341 to 367 s | 803 to 837 s |
 | wake | 26 | 349 to 476 s (10,702 s in all) | 756 to 1,015 s (21,450 s in all) |
+
+With the model, sequencer and flow benches added, the `.ci/run` pass of commit 7eaef08 in a fresh clone with an empty HOME took 34 minutes (1,998 s for the tests and the sign-off), and ended in SIGNOFF PASS on all three configurations. Its wake runs took 403 to 552 s each, its read runs 428 to 451 s and its power run 373 s, with the flow (107 s on two cores) and the model bench (44 to 57 s for each corner) beside them.
 
 The two layout configurations took about 2 minutes together. A wake run still takes about 6 minutes of CPU time against the 4 minutes that the plan allowed, and the crossings of `make crossings` were run with the 50 ns marker and Sparse 1.3, before these changes.
 
