@@ -81,6 +81,12 @@ def pyplot():
     return plt
 
 
+def save(figure, title, picture):
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=90)
+
+
 def plot_bode(folder, picture, title):
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5), sharex=True)
@@ -96,9 +102,7 @@ def plot_bode(folder, picture, title):
     top.legend(fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3, which="both")
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture, dpi=90)
+    save(figure, title, picture)
 
 
 def plot_psrr(folder, picture, title):
@@ -114,9 +118,7 @@ def plot_psrr(folder, picture, title):
     axis.set(xlabel="frequency (Hz)", ylabel="PSRR (dB)")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture, dpi=90)
+    save(figure, title, picture)
 
 
 def plot_noise(path, picture, title):
@@ -130,9 +132,7 @@ def plot_noise(path, picture, title):
     axis.set(xlabel="frequency (Hz)", ylabel="input-referred noise (nV/rtHz)")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture, dpi=90)
+    save(figure, title, picture)
 
 
 def plot_step(folders, picture, title):
@@ -155,9 +155,7 @@ def plot_step(folders, picture, title):
         axis.axvline(25, color="grey", lw=0.6, ls="--")
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture, dpi=90)
+    save(figure, title, picture)
 
 
 def main(argv=None):
