@@ -155,7 +155,7 @@ The `.ci/run` pass of commit 4714877 in a fresh clone with an empty HOME, alone 
 | read | 3 | 341 to 367 s | 803 to 837 s |
 | wake | 26 | 349 to 476 s (10,702 s in all) | 756 to 1,015 s (21,450 s in all) |
 
-With the model, sequencer and flow benches added, the `.ci/run` pass of commit 7eaef08 in a fresh clone with an empty HOME took 34 minutes (1,998 s for the tests and the sign-off), and ended in SIGNOFF PASS on all three configurations. Its wake runs took 403 to 552 s each, its read runs 428 to 451 s and its power run 373 s, with the flow (107 s on two cores) and the model bench (44 to 57 s for each corner) beside them.
+With the model, sequencer and flow benches added, the `.ci/run` pass of commit 7eaef08 in a fresh clone with an empty HOME took 34 minutes (1,998 s for the tests and the sign-off), and ended in SIGNOFF PASS on all three configurations. Its wake runs took 403 to 552 s each, its read runs 428 to 451 s and its power run 373 s, with the flow (107 s on two cores) and the model bench (44 to 57 s for each corner) beside them. The next pass, of commit 351c421, which changed only the model bench's netlist reader, the curves' save step and documents, took 38 minutes (2,257 s for the tests and the sign-off) with the same figures and the same verdicts, so the time of a pass varies by about 10% on this machine.
 
 The two layout configurations took about 2 minutes together. A wake run still takes about 6 minutes of CPU time against the 4 minutes that the plan allowed, and the crossings of `make crossings` were run with the 50 ns marker and Sparse 1.3, before these changes.
 
