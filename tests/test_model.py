@@ -245,25 +245,42 @@ def test_table_refuses_missing_garbled_and_renamed_results(tmp_path):
         bench.read_table(nan, names)
 
 
-def test_raw_noise_adds_up_by_device():
-    names, data = bench.read_raw(CASES / "model_noise.raw")
+@pytest.fixture(scope="module")
+def noise_raw(tmp_path_factory):
+    """The noise plot of tests/cases/model_noise.spice, written by ngspice."""
+    folder = tmp_path_factory.mktemp("noise")
+    shutil.copy(CASES / "model_noise.spice", folder / "run.sp")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return folder / "noise.raw"
+
+
+def test_raw_noise_adds_up_by_device(noise_raw):
+    names, data = bench.read_raw(noise_raw)
     devices = bench.device_noise(names, data)
-    unit = 1.357123843162443e-09
-    assert devices[("xdut", "xgain")][0] == pytest.approx(unit)
-    assert devices[("xdut", "xlna", "x2")][0] == pytest.approx(unit)
+
+    # Three 1 kohm resistors from the output to AC ground: each one's current noise into 333 ohm
+    unit = math.sqrt(4 * 1.380649e-23 * 300.15 / 1e3) * 1e3 / 3
+    assert devices[("xdut", "xgain")][0] == pytest.approx(unit, rel=1e-3)
+    assert devices[("xdut", "xlna", "x2")][0] == pytest.approx(unit, rel=1e-3)
     assert devices[("xdut", "xlna", "x1")][0] == 0
-    assert devices[("onoise_r9",)][0] == pytest.approx(unit)
+    assert devices[("onoise_r9",)][0] == pytest.approx(unit, rel=1e-3)
     total = np.sqrt(sum(density ** 2 for density in devices.values()))
     assert total == pytest.approx(data[:, names.index("onoise_spectrum")], rel=1e-9)
 
 
-def test_raw_refuses_missing_and_truncated_results(tmp_path):
+def test_raw_refuses_missing_and_truncated_results(tmp_path, noise_raw):
     with pytest.raises(bench.BenchError, match="not written"):
         bench.read_raw(tmp_path / "none.raw")
+    lines = noise_raw.read_text().splitlines()
+    truncated = tmp_path / "truncated.raw"
+    truncated.write_text("\n".join(lines[:-2]) + "\n")
     with pytest.raises(bench.BenchError):
-        bench.read_raw(CASES / "model_noise_truncated.raw")
+        bench.read_raw(truncated)
     garbled = tmp_path / "garbled.raw"
-    garbled.write_text((CASES / "model_noise.raw").read_text().replace("2.350607448520488e-09", "2.35o6e-09", 1))
+    text = noise_raw.read_text()
+    first = text.split("Values:")[1].split()[2]
+    garbled.write_text(text.replace(first, first[:3] + "o" + first[4:], 1))
     with pytest.raises(bench.BenchError):
         bench.read_raw(garbled)
 
