@@ -92,7 +92,7 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 ## Behavioural model
 
-`model/bench.py` takes the model's parameters from four small simulations at the corner it runs at: the passives alone, the chain with the servo loop opened at vc and vc held where the servo would hold it, the servo OTA alone in each mode, and the whole chain's .ac of `bench/ac.spice`. The pair's gm and the LNA's output resistance come from the same operating point as the chain, so the model's gain at 100 kHz agrees with the transistors to 0.002 to 0.011 dB partly by construction. The agreement checks the split of the chain into its stages, the gain stage's finite loop gain, the buffers and the servo's high-pass, and not a prediction from device sizes.
+`model/bench.py` takes the model's parameters from four small simulations at the corner it runs at: the passives alone, the chain with the servo loop opened at vc and vc held where the servo would hold it (by a voltage source behind a 1 F filter and a unity buffer in the bench, outside the IP, so that each stage's transfer and noise can be read alone), the servo OTA alone in each mode, and the whole chain's .ac of `bench/ac.spice`. The pair's gm and the LNA's output resistance come from the same operating point as the chain. The transistor gain that the model is compared with comes from the whole chain with its servo closed, as in `bench/ac.spice`, with no such element. The model's gain at 100 kHz agrees with the transistors to 0.002 to 0.011 dB partly by construction. The agreement checks the split of the chain into its stages, the gain stage's finite loop gain, the buffers and the servo's high-pass, and not a prediction from device sizes.
 
 **Noise of the references.** Each source is fitted as a white level with a 1/f corner, but the references' noise passes through RC filters, which that form cannot follow. The model reads 0.4 to 0.5 nV/rtHz high at 100 kHz (5.75 against 5.33 nV/rtHz from .noise at tt), and the fitted total strays by up to 1.6 dB near 3 kHz. The bench prints the largest stray as `model_noise_fit_error_db`. The SNR of 41.4 to 41.8 dB is therefore slightly pessimistic.
 
