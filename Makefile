@@ -1,49 +1,75 @@
 # athmr-afe build, demonstration and tests
 
-PYTHON ?= python3
-SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# The project's own Python environment comes first on PATH, for the recipes and for the plain python3 of the
+# benches that signoff runs
+VENV := $(CURDIR)/build/venv
+HOST_PYTHON ?= python3
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
+SC_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY = $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+GMID_JOBS ?= 8
+COMMIT = $(or $(shell git describe --always --dirty --exclude '*' 2>/dev/null),$(error git cannot name the commit of this tree))
 export TMPDIR := /tmp
 
-.PHONY: all deps build gmid sequencer layout plots curves records demo test unit signoff crossings clean
+.PHONY: all deps kit flow-home build gmid gmid-plot sequencer layout plots curves records demo test unit signoff \
+  crossings clean
 
 all: build
 
 build: deps gmid sequencer layout
 
-# Python packages that the scripts import, installed once for each change of the list
-deps: build/.deps
+# Python packages of requirements.txt in the environment under build/, made again for each change of the list
+deps: $(VENV)/.deps
 
-build/.deps: requirements.txt
+$(VENV)/.deps: requirements.txt
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	mkdir -p build && touch $@
+	touch $@
 
-# gm/ID tables for sizing
+# Kit and flow locations, which the machine gives and no file here holds
+kit:
+	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/sky130A" || { echo "make: no sky130A under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+
+flow-home:
+	@test -n "$$FLOW_HOME" || { echo "make: FLOW_HOME is not set; point it at the OpenROAD flow scripts' flow folder" >&2; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "make: no Makefile under FLOW_HOME ($$FLOW_HOME)" >&2; exit 1; }
+
+# gm/ID tables for sizing, named by the commit that swept them
 gmid: build/gmid/.done
 
-build/gmid/.done: tools/gmid.py tools/kit.py
-	$(PYTHON) tools/gmid.py --out build/gmid --jobs 8 --plot build/gmid/gmid.png
-	touch $@
+build/gmid/.done: tools/gmid.py tools/kit.py | deps kit
+	$(PYTHON) tools/gmid.py --out build/gmid --jobs $(GMID_JOBS)
+	echo "$(COMMIT)" > $@
+
+# gm/ID plot of the tables at tt, in doc/plots
+gmid-plot: doc/plots/gmid.png
+
+doc/plots/gmid.png: build/gmid/.done
+	$(PYTHON) tools/gmid.py --out build/gmid --plot-only --plot $@ --source "tables at $$(cat build/gmid/.done)"
 
 # Sequencer as sky130_fd_sc_hd transistors
 sequencer: build/seq/afe_sequencer.spice
 
-build/seq/afe_sequencer.v: rtl/afe_sequencer.sv Makefile
+build/seq/afe_sequencer.v: rtl/afe_sequencer.sv Makefile | kit
 	mkdir -p build/seq
 	yosys -q -l build/seq/synth.log -p "read_slang rtl/afe_sequencer.sv; synth -flatten -top afe_sequencer; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; \
 	  opt_clean; stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
 
-build/seq/afe_sequencer.spice: build/seq/afe_sequencer.v tools/seq2spice.py
+build/seq/afe_sequencer.spice: build/seq/afe_sequencer.v tools/seq2spice.py | deps kit
 	$(PYTHON) tools/seq2spice.py $< $@
 
 # Drawn blocks, and the layout plots in doc/plots
 layout: build/layout/afe_lna.gds build/layout/afe_servo_ota.gds
 
-build/layout/afe_lna.gds: layout/afe_lna.py layout/sky130.py
+build/layout/afe_lna.gds: layout/afe_lna.py layout/sky130.py | deps
 	$(PYTHON) layout/afe_lna.py $@
 
-build/layout/afe_servo_ota.gds: layout/afe_servo_ota.py layout/sky130.py
+build/layout/afe_servo_ota.gds: layout/afe_servo_ota.py layout/sky130.py | deps
 	$(PYTHON) layout/afe_servo_ota.py $@
 
 plots: doc/plots/afe_lna_layout.png doc/plots/afe_servo_ota_layout.png
@@ -56,7 +82,7 @@ doc/plots/afe_servo_ota_layout.png: build/layout/afe_servo_ota.gds layout/plot.p
 
 # Datasheet curves of the chain with the drawn blocks extracted, from signoff sim runs
 CURVES := build/curves
-SOURCE := extracted LNA and servo OTA, signoff sim at $(shell git rev-parse --short HEAD)
+SOURCE = extracted LNA and servo OTA, signoff sim at $(COMMIT)
 
 curves: build
 	rm -rf $(CURVES)
@@ -88,16 +114,16 @@ demo: build
 
 # Crossed corners of process, supply, temperature and passives, written to doc/crossings.csv
 # (CROSSINGS_ARGS="--skip-wake" leaves out the 24 wake runs, "--jobs 8" uses more cores)
-crossings: deps sequencer
+crossings: deps kit sequencer
 	$(PYTHON) tools/crossings.py $(CROSSINGS_ARGS)
 
 # Project tests, then the whole sign-off
 test: build unit signoff
 
-unit:
+unit: deps kit
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: deps kit flow-home
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"

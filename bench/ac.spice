@@ -2,11 +2,12 @@
 .include ../spice/afe_analog.spice
 .include board.inc
 .include slow_state.inc
-.param imbalance=0.01 bridge_noise=1
+.param imbalance=0.0108 bridge_noise=1
 
 * Signal in series with the positive bridge arm
 vsig inp bp dc 0 ac 1
-xdut vdd 0 en preset fast mid settle inp inn brg outp outn afe_analog
+xdut vdd 0 en preset fast mid settle inp inn brg outp outn bgood afe_analog
+cbgood bgood 0 50f
 
 * Start the servo near its balance, since Newton cannot find it from zero
 .nodeset v(xdut.vc)=0.5

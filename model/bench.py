@@ -384,7 +384,8 @@ def blocks_deck(header, netlist, imbalance):
 .param imbalance={imbalance:g} bridge_noise=0
 
 vsig inp bp dc 0 ac 1
-xdut vdd 0 en preset fast mid settle inp inn brg outp outn x1p x1n vc vref_srv afe_analog_open
+xdut vdd 0 en preset fast mid settle inp inn brg outp outn bgood x1p x1n vc vref_srv afe_analog_open
+cbgood bgood 0 50f
 
 * Servo node held near vref_srv by a buffered copy behind a 1 F filter, so its noise stays out
 vvc vc vhold dc 0 ac 0
@@ -514,7 +515,8 @@ vmid mid_src 0 0
 rmid mid_src mid 10k
 
 * Bias, with the other blocks' sinks tied to vdd
-xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg afe_bias
+xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
+cbgood bgood 0 50f
 rl_brg vdd ib_brg 10k
 rl_lna vdd ib_lna 10k
 rl_gain vdd ib_gain 10k

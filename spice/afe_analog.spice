@@ -8,10 +8,10 @@
 .include afe_servo_ota.spice
 .include afe_servo_inj.spice
 
-.subckt afe_analog vdd vss en preset fast mid settle inp inn brg outp outn
+.subckt afe_analog vdd vss en preset fast mid settle inp inn brg outp outn bgood
 
 * References
-xbias vdd vss en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg afe_bias
+xbias vdd vss en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
 xbridge vdd vss en ib_brg vref_brg settle brg afe_sensor_bias
 
 * Signal chain

@@ -15,13 +15,18 @@ module afe_sequencer_power_up #(
   localparam int Ramp = 200;
   localparam int MaxCycles = 200;
 
+  // Rise of bgood after en, as the bias core and the rail comparator start
+  localparam int BgoodDelay = 600;
+
   logic clk;
   logic en;
+  logic bgood;
   wire preset, fast, mid, settle, ready;
 
   afe_sequencer dut (
       .clk(clk),
       .en(en),
+      .bgood(bgood),
       .preset(preset),
       .fast(fast),
       .mid(mid),
@@ -34,7 +39,9 @@ module afe_sequencer_power_up #(
       0: return "clock_stopped_low";
       1: return "clock_stopped_high";
       2: return "clock_running";
-      default: return "clock_running_early_enable";
+      3: return "clock_running_early_enable";
+      4: return "en_high_clock_running";
+      default: return "en_high_clock_stopped";
     endcase
   endfunction
 
@@ -88,22 +95,31 @@ module afe_sequencer_power_up #(
     reached_ready = 1'b1;
   end
 
-  task automatic enable();
-    en = 1'b1;
+  // Count edges from the end of the clear
+  task automatic end_clear();
+    bgood = 1'b1;
     edges_at_enable = cycles;
   endtask
 
-  // Power up, wake, hold and sleep. The inputs are unknown while the supply ramps, and en then
-  // goes low. The RTL's clear acts on that edge, where the flops' clear in silicon acts on its level.
+  task automatic enable();
+    en = 1'b1;
+    #(BgoodDelay) end_clear();
+  endtask
+
+  // Power up, wake, hold and sleep. The inputs are unknown while the supply ramps, except en where
+  // it is tied to the rail, and en and bgood then go low. The RTL's clear acts on that edge, where
+  // the flops' clear in silicon acts on its level.
   initial begin
     clk = 1'bx;
-    en = 1'bx;
+    en = Variant >= 4 ? 1'b1 : 1'bx;
+    bgood = 1'bx;
     #(Ramp);
 
-    // Supply up, with en low
+    // Supply up, with bgood low and en low unless tied high
     clk = Variant == 1;
-    clock_on = Variant >= 2;
-    en = 1'b0;
+    clock_on = Variant >= 2 && Variant <= 4;
+    if (Variant < 4) en = 1'b0;
+    bgood = 1'b0;
     counting = 1'b1;
 
     case (Variant)
@@ -112,13 +128,21 @@ module afe_sequencer_power_up #(
         #3000 clock_on = 1'b1;
       end
       2: #5630 enable();
-      default: #30 enable();
+      3: #30 enable();
+      4: #2630 end_clear();
+      default: begin
+        #4000 end_clear();
+        #3000 clock_on = 1'b1;
+      end
     endcase
 
+    // Sleep and wake again, or drop bgood for a brown-out where en is tied high
     #25_000 clock_on = 1'b0;
-    #20_000 en = 1'b0;
+    #20_000 bgood = 1'b0;
+    if (Variant < 4) en = 1'b0;
     #5_000;
-    en = 1'b1;
+    if (Variant < 4) enable();
+    else end_clear();
     #2_000 clock_on = 1'b1;
     #25_000 clock_on = 1'b0;
     #10_000;
@@ -135,7 +159,7 @@ endmodule
 
 module afe_sequencer_reset_tb;
 
-  localparam int Runs = 4;
+  localparam int Runs = 6;
 
   int samples[Runs];
   int unknown[Runs];

@@ -9,7 +9,7 @@ module afe_sequencer_tb #(
   localparam int HalfPeriod = 500;
   localparam int Settle = 10;
 
-  // Keep en changes this far from every clock edge. A change on a rising edge races the
+  // Keep en and bgood changes this far from every clock edge. A change on a rising edge races the
   // synchroniser, and neither the flops nor the model can say which cycle it falls in.
   localparam int Guard = 50;
 
@@ -23,13 +23,18 @@ module afe_sequencer_tb #(
   localparam int RandomEvents = 600;
   localparam int Seed = 8191;
 
+  // Shortest low time of bgood, after the stretch in afe_bias
+  localparam int BgoodDrop = 1000;
+
   logic clk;
   logic en;
+  logic bgood;
   wire preset, fast, mid, settle, ready;
 
   afe_sequencer dut (
       .clk(clk),
       .en(en),
+      .bgood(bgood),
       .preset(preset),
       .fast(fast),
       .mid(mid),
@@ -37,12 +42,13 @@ module afe_sequencer_tb #(
       .ready(ready)
   );
 
-  // Reference model
+  // Reference model, cleared while en or bgood is low
   int edges = 0;
   int wakes = 0;
+  wire clear_n = en && bgood;
 
-  always @(posedge clk or negedge en) begin
-    if (!en) edges <= 0;
+  always @(posedge clk or negedge clear_n) begin
+    if (!clear_n) edges <= 0;
     else if (edges < SlowEdge) begin
       edges <= edges + 1;
       if (edges + 1 == SlowEdge) wakes++;
@@ -141,6 +147,19 @@ module afe_sequencer_tb #(
     #(Settle) check(value ? "after en rise" : "after en fall");
   endtask
 
+  task automatic set_bgood(input logic value);
+    while (!clear_of_edges()) #1;
+    check(value ? "before bgood rise" : "before bgood fall");
+    bgood = value;
+    #(Settle) check(value ? "after bgood rise" : "after bgood fall");
+  endtask
+
+  task automatic drop_bgood();
+    set_bgood(1'b0);
+    #(BgoodDrop - Settle);
+    set_bgood(1'b1);
+  endtask
+
   task automatic start_clock();
     clock_on = 1'b1;
   endtask
@@ -190,17 +209,37 @@ module afe_sequencer_tb #(
   endtask
 
   // Cases
-  task automatic normal_wake();
-    begin_case("normal_wake");
+  task automatic power_up_en_high();
+    begin_case("power_up_en_high");
 
-    // Power up with en unknown until the supply is there. The RTL's clear acts on the edge of en
-    // that follows, where the flops' clear in silicon acts on its level.
+    // Power up with en tied to the rail and the clock running. The inputs are unknown until the
+    // supply is there, and bgood stays low until the rail passes its threshold. The RTL's clear acts
+    // on the edge that follows, where the flops' clear in silicon acts on its level.
     en = 1'bx;
+    bgood = 1'bx;
     #100;
-    en = 1'b0;
+    en = 1'b1;
+    bgood = 1'b0;
     #(Settle);
     check("after power-up");
+    start_clock();
+    after_edges(2, 300);
+    set_bgood(1'b1);
+    after_edges(25, 300);
 
+    // Sleep, with bgood falling after en since en gates the rail comparator
+    set_en(1'b0);
+    set_bgood(1'b0);
+    after_edges(2, 300);
+    stop_clock();
+
+    // Leave bgood high for the cases that drive en alone
+    set_bgood(1'b1);
+    end_case(1);
+  endtask
+
+  task automatic normal_wake();
+    begin_case("normal_wake");
     start_clock();
     after_edges(3, 300);
     set_en(1'b1);
@@ -359,6 +398,112 @@ module afe_sequencer_tb #(
     end_case(2);
   endtask
 
+  task automatic bgood_after_en();
+    int delays[7] = '{200, 400, 600, 730, 800, 1000, 1200};
+    begin_case("bgood_after_en");
+
+    // Raise bgood 0.2 to 1.2 us after en, as the bias core and the rail comparator start
+    set_bgood(1'b0);
+    start_clock();
+    after_edges(2, 300);
+    foreach (delays[index]) begin
+      set_en(1'b1);
+      #(delays[index] - Settle);
+      set_bgood(1'b1);
+      after_edges(25, 300);
+      set_en(1'b0);
+      set_bgood(1'b0);
+      after_edges(2, 700);
+    end
+
+    // Raise bgood after en with the clock stopped
+    stop_clock();
+    set_en(1'b1);
+    hold(600);
+    set_bgood(1'b1);
+    hold(3_000);
+    start_clock();
+    after_edges(25, 300);
+    set_en(1'b0);
+    stop_clock();
+
+    // Leave bgood high for the cases that drive en alone
+    set_bgood(1'b1);
+    end_case(8);
+  endtask
+
+  task automatic bgood_drop_each_phase();
+    int edges_before_drop[5] = '{1, 3, 7, 14, 22};
+    begin_case("bgood_drop_each_phase");
+
+    // Drop bgood for 1 us in each phase with the clock running
+    start_clock();
+    after_edges(2, 300);
+    for (int phase = 0; phase < 5; phase++) begin
+      set_en(1'b1);
+      after_edges(edges_before_drop[phase], phase % 2 ? 700 : 300);
+      drop_bgood();
+      after_edges(25, 300);
+      set_en(1'b0);
+      #1400;
+    end
+
+    // Stop the clock in each phase, drop bgood for 1 us and restart the clock
+    for (int phase = 0; phase < 5; phase++) begin
+      set_en(1'b1);
+      after_edges(edges_before_drop[phase], phase % 2 ? 300 : 700);
+      stop_clock();
+      hold(2_000);
+      drop_bgood();
+      hold(2_000);
+      start_clock();
+      after_edges(25, 300);
+      set_en(1'b0);
+      after_edges(1, 300);
+    end
+    stop_clock();
+    end_case(12);
+  endtask
+
+  task automatic bgood_drop_at_ready();
+    begin_case("bgood_drop_at_ready");
+
+    // Drop bgood while ready holds and the clock receiver has stopped the clock
+    start_clock();
+    after_edges(2, 300);
+    set_en(1'b1);
+    after_edges(25, 300);
+    stop_clock();
+    hold(5_000);
+    drop_bgood();
+    hold(5_000);
+    start_clock();
+    after_edges(25, 700);
+
+    // Drop bgood after ready with the clock running, and across a rising edge
+    drop_bgood();
+    after_edges(25, 300);
+    after_edges(1, 850);
+    drop_bgood();
+    after_edges(25, 300);
+
+    // Drop bgood while ready holds and raise it only after en has fallen and risen
+    stop_clock();
+    set_bgood(1'b0);
+    hold(1_000);
+    set_en(1'b0);
+    hold(1_000);
+    set_en(1'b1);
+    hold(1_000);
+    set_bgood(1'b1);
+    hold(1_000);
+    start_clock();
+    after_edges(25, 300);
+    set_en(1'b0);
+    stop_clock();
+    end_case(5);
+  endtask
+
   integer random_seed = Seed;
 
   function automatic int draw(input int range);
@@ -367,6 +512,7 @@ module afe_sequencer_tb #(
 
   task automatic random_run();
     int falls[5] = '{0, 0, 0, 0, 0};
+    int drops[5] = '{0, 0, 0, 0, 0};
     string phase_names[5] = '{"sync", "preset", "fast", "mid", "ready"};
     int clock_stops = 0;
     int choice;
@@ -380,7 +526,7 @@ module afe_sequencer_tb #(
       else delay = 100 + draw(25_000);
       hold(delay);
 
-      choice = draw(10);
+      choice = draw(12);
       if (choice < 5) begin
         if (en) falls[phase_index()]++;
         set_en(!en);
@@ -389,6 +535,11 @@ module afe_sequencer_tb #(
         set_en(!en);
         #(100 + draw(900));
         set_en(!en);
+      end else if (choice < 9) begin
+        if (en) drops[phase_index()]++;
+        set_bgood(1'b0);
+        #(BgoodDrop + draw(2_000));
+        set_bgood(1'b1);
       end else if (clock_on) begin
         stop_clock();
         clock_stops++;
@@ -398,8 +549,10 @@ module afe_sequencer_tb #(
     end
 
     // Hold the run to its coverage, so that a changed seed or limit cannot hollow it out
-    for (int phase = 0; phase < 5; phase++)
+    for (int phase = 0; phase < 5; phase++) begin
       if (falls[phase] == 0) report($sformatf("en never fell in the %s phase", phase_names[phase]));
+      if (drops[phase] == 0) report($sformatf("bgood never fell in the %s phase", phase_names[phase]));
+    end
     if (clock_stops == 0) report("the clock never stopped");
     if (wakes == case_wakes) report("no wake reached ready");
 
@@ -407,16 +560,22 @@ module afe_sequencer_tb #(
     stop_clock();
     $display("coverage random: en fell %0d times in sync, %0d in preset, %0d in fast, %0d in mid, %0d after ready, and the clock stopped %0d times",
              falls[0], falls[1], falls[2], falls[3], falls[4], clock_stops);
+    $display("coverage random: bgood fell %0d times in sync, %0d in preset, %0d in fast, %0d in mid, %0d after ready",
+             drops[0], drops[1], drops[2], drops[3], drops[4]);
     end_case(-1);
   endtask
 
   // Cases in turn
   initial begin
+    power_up_en_high();
     normal_wake();
     en_fall_clock_stopped();
     short_drop();
     toggle_each_phase();
     long_sleep();
+    bgood_after_en();
+    bgood_drop_each_phase();
+    bgood_drop_at_ready();
     random_run();
 
     $display("summary: %0d failures in %0d checks", failures, checks);

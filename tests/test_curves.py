@@ -93,3 +93,18 @@ def test_density_outside_the_sweep_fails():
     frequency = np.logspace(2, 4, 21)
     with pytest.raises(curves.CurveError):
         curves.density_at(frequency, np.full(21, 1e-9), 1e5)
+
+
+def test_picture_names_its_generator_and_source(tmp_path):
+    from PIL import Image
+
+    frequency = np.logspace(2, 7, 30)
+    for corner in curves.CORNERS:
+        (tmp_path / corner).mkdir()
+        write_pairs(tmp_path / corner / "psrr.dat", frequency, np.full(30, 50.0))
+    title = "PSRR, bench/psrr.spice, signoff sim at 1234abc"
+    assert curves.main(["psrr", str(tmp_path), "--picture", str(tmp_path / "p.png"), "--title", title]) == 0
+    text = Image.open(tmp_path / "p.png").text
+    assert text["Title"] == f"{title}, tools/curves.py"
+    assert text["Software"] == "tools/curves.py"
+    assert curves.caption(text["Title"]) == text["Title"]

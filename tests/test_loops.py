@@ -101,3 +101,19 @@ def test_gate_probe_that_reaches_no_channel_fails(tmp_path):
     done = run(tmp_path, netlist, "loop_gates.toml")
     assert done.returncode != 0
     assert "phase_margin_deg" not in done.stdout
+
+
+def test_loop_parameters_override_the_defaults(tmp_path):
+    done = run(tmp_path, CASES / "loop_params.spice", "loop_params.toml")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["base_phase_margin_deg"][0] == pytest.approx(analytic_margin(), abs=0.3)
+    assert values["doubled_phase_margin_deg"][0] == pytest.approx(analytic_margin(gm=2e-3), abs=0.3)
+
+
+def test_loop_parameter_without_a_default_fails(tmp_path):
+    config = tmp_path / "undeclared.toml"
+    config.write_text((CASES / "loop_params.toml").read_text().replace("[params]\ngain_scale = 1\n", ""))
+    done = run(tmp_path, CASES / "loop_params.spice", config)
+    assert done.returncode != 0
+    assert "phase_margin_deg" not in done.stdout

@@ -107,6 +107,23 @@ def test_wake_fails_on_nan(tmp_path):
     assert run("wake", write(tmp_path / "w.dat", time, outp, outn), "--enable", "1u").returncode != 0
 
 
+def test_wake_fails_on_a_one_point_final_window(tmp_path):
+    time, outp, outn = wake_wave(0.0)
+    keep = (time < 2.8e-3) | (time == time[-1])
+    done = run("wake", write(tmp_path / "w.dat", time[keep], outp[keep], outn[keep]), "--enable", "1u")
+    assert done.returncode != 0
+    assert "error_mv" not in done.stdout
+    assert "fewer than two points" in done.stderr
+
+
+def test_wake_fails_on_a_figure_that_is_not_finite(tmp_path):
+    time, outp, outn = wake_wave(0.0)
+    done = run("wake", write(tmp_path / "w.dat", time, outp * 0 + 1.5e308, outn * 0 - 1.5e308), "--enable", "1u")
+    assert done.returncode != 0
+    assert "error_mv" not in done.stdout
+    assert "not a finite number" in done.stderr
+
+
 # Tone gain
 
 def tone_wave(gain, drift=0.0, phase=0.7):
@@ -139,6 +156,13 @@ def test_read_fails_without_input_tone(tmp_path):
     assert done.returncode != 0
 
 
+def test_read_fails_without_output_tone(tmp_path):
+    time, outp, outn, inp, inn = tone_wave(50.0)
+    done = run("read", write(tmp_path / "r.dat", time, outp * 0 + 0.5, outn * 0 + 0.5, inp, inn))
+    assert done.returncode != 0
+    assert "gain_db" not in done.stdout and "no tone at the outputs" in done.stderr
+
+
 def test_read_fails_on_a_window_beyond_the_run(tmp_path):
     done = run("read", write(tmp_path / "r.dat", *tone_wave(50.0)), "--stop", "200u")
     assert done.returncode != 0
@@ -151,25 +175,138 @@ def test_read_fails_on_missing_columns(tmp_path):
 
 # Settling
 
-def test_settle_of_a_first_order_step(tmp_path):
+REFERENCES = ["ib_brg", "ib_lna", "ib_gain", "ib_bufp", "ib_bufn", "ib_srv", "ib_inj"]
+
+
+def rise(tau, final=10e-6, overshoot=0.0):
+    """Zero until enable, then a first-order rise to final with tau, or an overshoot that decays with tau."""
     time = np.linspace(0, 20e-6, 20001)
-    value = np.where(time < ENABLE, 0.0, 10e-6 * (1 - np.exp(-(time - ENABLE) / 1e-6)))
-    done = run("settle", write(tmp_path / "s.dat", time, value), "--enable", "1u")
-    assert figure(done.stdout, "settle_us") == pytest.approx(3.0, abs=0.02)
+    after = np.clip(time - ENABLE, 0, None)
+    if overshoot:
+        value = final * (1 + overshoot * np.exp(-after / tau))
+    else:
+        value = final * (1 - np.exp(-after / tau))
+    return time, np.where(time < ENABLE, 0.0, value)
+
+
+def settle(path, names, *extra):
+    return run("settle", path, names, "--enable", "1u", "--band", "0.05", "--final", "1u", "--floor", "1u", *extra)
+
+
+def test_settle_of_a_first_order_step(tmp_path):
+    done = settle(write(tmp_path / "s.dat", *rise(1e-6)), "ib_lna")
+    assert done.returncode == 0, done.stderr
+    # 5 % is left after tau ln 20
+    assert figure(done.stdout, "settle_us") == pytest.approx(1e-6 * math.log(20) * 1e6, abs=0.02)
+    assert figure(done.stdout, "settle_ib_lna_us") == figure(done.stdout, "settle_us")
+    assert figure(done.stdout, "final_ib_lna") == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_settle_of_a_step_twice_as_slow_reads_twice_as_long(tmp_path):
+    done = settle(write(tmp_path / "s.dat", *rise(2e-6)), "ib_lna")
+    assert figure(done.stdout, "settle_us") == pytest.approx(2e-6 * math.log(20) * 1e6, abs=0.02)
+
+
+def test_settle_of_a_negative_current_reads_the_same(tmp_path):
+    time, value = rise(1e-6)
+    done = settle(write(tmp_path / "s.dat", time, -value), "ib_lna")
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "settle_us") == pytest.approx(1e-6 * math.log(20) * 1e6, abs=0.02)
+    assert figure(done.stdout, "final_ib_lna") < 0
 
 
 def test_settle_counts_an_overshoot(tmp_path):
-    time = np.linspace(0, 20e-6, 20001)
-    value = np.where(time < ENABLE, 0.0, 10e-6 * (1 + 0.2 * np.exp(-(time - ENABLE) / 2e-6)))
-    done = run("settle", write(tmp_path / "s.dat", time, value), "--enable", "1u")
+    done = settle(write(tmp_path / "s.dat", *rise(2e-6, overshoot=0.2)), "ib_lna")
     # 20 % falls to 5 % after 2 us ln 4
     assert figure(done.stdout, "settle_us") == pytest.approx(2e-6 * math.log(4) * 1e6, abs=0.02)
 
 
 def test_settle_fails_when_never_settled(tmp_path):
     time = np.linspace(0, 20e-6, 2001)
-    value = 1e-6 * np.sin(2 * np.pi * 1e6 * time) + 1e-6
-    assert run("settle", write(tmp_path / "s.dat", time, value), "--enable", "1u").returncode != 0
+    value = 10e-6 * np.sin(2 * np.pi * 1e6 * time) + 10e-6
+    assert settle(write(tmp_path / "s.dat", time, value), "ib_lna").returncode != 0
+
+
+def test_settle_fails_on_a_flat_start_that_never_leaves_its_band(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    done = settle(write(tmp_path / "s.dat", time, np.full_like(time, 10e-6)), "ib_lna")
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+    assert "within its band at enable" in done.stderr
+
+
+@pytest.mark.parametrize("level", [0.0, 20e-12])
+def test_settle_fails_on_a_dead_start(tmp_path, level):
+    time = np.linspace(0, 20e-6, 2001)
+    done = settle(write(tmp_path / "s.dat", time, np.full_like(time, level)), "ib_lna")
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+    assert "never started" in done.stderr
+
+
+def test_settle_fails_on_a_leakage_that_creeps_below_the_floor(tmp_path):
+    time, value = rise(1e-6, final=50e-12)
+    done = settle(write(tmp_path / "s.dat", time, value), "ib_lna")
+    assert done.returncode != 0
+    assert "never started" in done.stderr
+
+
+def test_settle_picks_the_slowest_reference_in_either_order(tmp_path):
+    time, fast = rise(0.5e-6)
+    _, slow = rise(1.5e-6, final=2e-6)
+    for names, vectors in (("ib_lna,ib_srv", (fast, slow)), ("ib_srv,ib_lna", (slow, fast))):
+        done = settle(write(tmp_path / "s.dat", time, *vectors), names)
+        assert done.returncode == 0, done.stderr
+        assert figure(done.stdout, "settle_ib_lna_us") == pytest.approx(0.5 * math.log(20), abs=0.02)
+        assert figure(done.stdout, "settle_ib_srv_us") == pytest.approx(1.5 * math.log(20), abs=0.02)
+        assert figure(done.stdout, "settle_us") == pytest.approx(1.5 * math.log(20), abs=0.02)
+        assert "slowest: ib_srv" in done.stdout
+
+
+def test_settle_of_every_reference_fails_when_one_is_dead(tmp_path):
+    time, _ = rise(1e-6)
+    vectors = [rise(0.2e-6 * (k + 1))[1] for k in range(len(REFERENCES))]
+    done = settle(write(tmp_path / "s.dat", time, *vectors), ",".join(REFERENCES))
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "settle_us") == pytest.approx(1.4 * math.log(20), abs=0.02)
+    assert "slowest: ib_inj" in done.stdout
+    vectors[REFERENCES.index("ib_gain")] = np.zeros_like(time)
+    done = settle(write(tmp_path / "s.dat", time, *vectors), ",".join(REFERENCES))
+    assert done.returncode != 0
+    assert "settle_us" not in done.stdout
+    assert "ib_gain" in done.stderr and "settle_ib_gain_us" not in done.stdout
+
+
+def test_settle_fails_without_a_waveform(tmp_path):
+    assert settle(tmp_path / "none.dat", "ib_lna").returncode != 0
+
+
+def test_settle_fails_on_a_garbled_waveform(tmp_path):
+    (tmp_path / "g.dat").write_text("0 0 0 0\n1e-6 1e-6 oops 2e-6\n")
+    assert settle(tmp_path / "g.dat", "ib_lna,ib_srv").returncode != 0
+
+
+def test_settle_fails_on_fewer_vectors_than_names(tmp_path):
+    assert settle(write(tmp_path / "s.dat", *rise(1e-6)), "ib_lna,ib_srv").returncode != 0
+
+
+@pytest.mark.parametrize("names", ["ib_lna,", "ib_lna,ib_lna", "ib lna"])
+def test_settle_fails_on_garbled_names(tmp_path, names):
+    time, value = rise(1e-6)
+    assert settle(write(tmp_path / "s.dat", time, value, value), names).returncode != 0
+
+
+def test_settle_fails_without_a_floor_or_with_a_garbled_one(tmp_path):
+    path = write(tmp_path / "s.dat", *rise(1e-6))
+    assert run("settle", path, "ib_lna", "--enable", "1u").returncode != 0
+    done = run("settle", path, "ib_lna", "--enable", "1u", "--floor", "one")
+    assert done.returncode != 0 and "not a number" in done.stderr
+
+
+def test_settle_fails_on_a_one_point_final_window(tmp_path):
+    time, value = rise(1e-6)
+    keep = (time < 15e-6) | (time == time[-1])
+    assert settle(write(tmp_path / "s.dat", time[keep], value[keep]), "ib_lna").returncode != 0
 
 
 def test_seconds_reads_spice_suffixes():

@@ -342,8 +342,8 @@ def test_lna_without_load_resistors_is_refused():
         bench.lna_roles(bench.subcircuits(text))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_passive_networks_read_back_by_simulation(tmp_path):
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     netlist = CASES / "model_passives.spice"

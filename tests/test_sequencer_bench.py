@@ -91,6 +91,95 @@ def test_unknown_outputs_add_the_rtl_and_the_netlist_in_either_order():
     assert sequencer_bench.total_unknown(netlist, {"unknown": 0}) == 5
 
 
+# Parsing of the state bench's summary
+def test_states_log_with_failures_gives_its_counts():
+    result = sequencer_bench.parse_states(log("sequencer_states_fail.log"))
+    assert (result["failures"], result["states"], result["checks"]) == (18, 2048, 91386)
+    assert result["groups"] == [("in_sequence", 0, 20, 19), ("off_sequence", 18, 2028, 19)]
+    assert len(result["fail_lines"]) == 18
+
+
+def test_states_log_without_failures_gives_zero():
+    result = sequencer_bench.parse_states(log("sequencer_states_pass.log"))
+    assert (result["failures"], result["states"], result["checks"]) == (0, 2048, 92160)
+
+
+def test_truncated_states_log_fails():
+    with pytest.raises(sequencer_bench.BenchError, match="0 summary lines"):
+        sequencer_bench.parse_states(log("sequencer_states_truncated.log"))
+
+
+def test_garbled_states_log_fails():
+    with pytest.raises(sequencer_bench.BenchError, match="unparsed line"):
+        sequencer_bench.parse_states(log("sequencer_states_garbled.log"))
+
+
+def test_states_summary_that_disagrees_with_its_groups_fails():
+    text = log("sequencer_states_fail.log").replace("summary: 18 failures", "summary: 17 failures")
+    with pytest.raises(sequencer_bench.BenchError, match="add up"):
+        sequencer_bench.parse_states(text)
+
+
+def test_states_log_missing_a_failure_line_fails():
+    lines = log("sequencer_states_fail.log").splitlines()
+    with pytest.raises(sequencer_bench.BenchError, match="lists 17 failures"):
+        sequencer_bench.parse_states("\n".join(lines[1:]))
+
+
+def test_state_bench_that_skips_states_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequencer_bench, "compile_bench", lambda *args, **kwargs: None)
+    text = log("sequencer_states_pass.log")
+    short = text.replace("2028 states", "2027 states").replace("2048 states", "2047 states")
+    monkeypatch.setattr(sequencer_bench, "simulate", lambda *args, **kwargs: short)
+    with pytest.raises(sequencer_bench.BenchError, match="not all 2048"):
+        sequencer_bench.run_states_bench(sequencer_bench.RTL, tmp_path)
+    monkeypatch.setattr(sequencer_bench, "simulate", lambda *args, **kwargs: text)
+    assert sequencer_bench.run_states_bench(sequencer_bench.RTL, tmp_path)["states"] == 2048
+
+
+def test_failures_add_the_testbench_and_the_state_bench_in_either_order():
+    bench, states = {"failures": 3}, {"failures": 18}
+    assert sequencer_bench.total_failures(bench, states) == 21
+    assert sequencer_bench.total_failures(states, bench) == 21
+    assert sequencer_bench.total_failures({"failures": 0}, states) == 18
+    assert sequencer_bench.total_failures(bench, {"failures": 0}) == 3
+
+
+# Structure of ready in a gate netlist
+def test_ready_tree_has_no_fault():
+    assert sequencer_bench.ready_cone(log("sequencer_ready.v")) == []
+
+
+def test_ready_reading_a_flop_twice_is_a_fault():
+    text = log("sequencer_ready.v").replace(".B_N(state[2])", ".B_N(state[0])")
+    assert sequencer_bench.ready_cone(text) == ["state[0] reaches ready twice"]
+
+
+def test_ready_through_an_xor_is_a_fault():
+    text = log("sequencer_ready.v").replace("sky130_fd_sc_hd__nand2_1 _2_", "sky130_fd_sc_hd__xor2_1 _2_")
+    assert sequencer_bench.ready_cone(text) == ["_2_ is a sky130_fd_sc_hd__xor2_1, which is not a unate gate"]
+
+
+def test_ready_from_an_undriven_net_is_a_fault():
+    text = log("sequencer_ready.v").replace(".B(_1_),", ".B(_9_),")
+    assert sequencer_bench.ready_cone(text) == ["_9_ has no driver"]
+
+
+def test_netlist_without_ready_fails():
+    with pytest.raises(sequencer_bench.BenchError, match="no port ready"):
+        sequencer_bench.ready_cone(log("seq_small.v"))
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(sequencer_bench.BenchError, match="does not parse"):
+        sequencer_bench.ready_cone(log("sequencer_ready.v").replace(".Y(_0_)", ".Y((_0_)"))
+
+
+def test_built_netlist_has_a_ready_tree():
+    assert sequencer_bench.NETLIST.is_file(), "build/seq/afe_sequencer.v is missing; run make sequencer"
+    assert sequencer_bench.ready_cone(sequencer_bench.NETLIST.read_text()) == []
+
+
 # Simulations in Icarus
 def test_real_bench_on_the_rtl_has_no_failure(tmp_path):
     print("running the testbench on the RTL")
@@ -98,7 +187,16 @@ def test_real_bench_on_the_rtl_has_no_failure(tmp_path):
     assert result["failures"] == 0
     assert result["checks"] > 40000
     assert [case[0] for case in result["cases"]] == [
-        "normal_wake", "en_fall_clock_stopped", "short_drop", "toggle_each_phase", "long_sleep", "random"]
+        "power_up_en_high", "normal_wake", "en_fall_clock_stopped", "short_drop", "toggle_each_phase", "long_sleep",
+        "bgood_after_en", "bgood_drop_each_phase", "bgood_drop_at_ready", "random"]
+
+
+def test_real_state_bench_on_the_rtl_has_no_failure(tmp_path):
+    print("running the state bench on the RTL")
+    result = sequencer_bench.run_states_bench(sequencer_bench.RTL, tmp_path)
+    assert (result["failures"], result["states"]) == (0, 2048)
+    assert [group[0] for group in result["groups"]] == ["in_sequence", "off_sequence"]
+    assert all(group[3] == 19 for group in result["groups"])
 
 
 def test_planted_fault_makes_failures(tmp_path):
@@ -106,8 +204,42 @@ def test_planted_fault_makes_failures(tmp_path):
     rtl = rtl_copy(tmp_path)
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True, capture_output=True)
     assert "SlowAt = 16" in rtl.read_text()
-    print("running the testbench on the RTL with the planted fault")
+    print("running the testbench and the state bench on the RTL with the planted fault")
     assert sequencer_bench.run_logic_bench(rtl, tmp_path)["failures"] > 0
+    assert sequencer_bench.run_states_bench(rtl, tmp_path)["failures"] > 0
+
+
+def test_clear_by_en_alone_makes_failures(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    text = rtl.read_text()
+    rtl.write_text(text.replace("assign clear_n = en && bgood;", "assign clear_n = en;"))
+    assert rtl.read_text() != text
+    print("running the testbench and the reset test on an RTL copy that bgood does not clear")
+    assert sequencer_bench.run_logic_bench(rtl, tmp_path)["failures"] > 0
+
+    # Both runs with en tied high stay unknown and never reach ready
+    with pytest.raises(sequencer_bench.BenchError, match="saw ready in 4 of 6 runs"):
+        sequencer_bench.run_reset_test([rtl], tmp_path, "rtl")
+    assert "en_high_clock_running: 8963 unknown in 8963 samples" in (tmp_path / "sequencer_reset_rtl.log").read_text()
+
+
+def test_ready_from_the_slow_flop_alone_makes_state_failures(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    text = rtl.read_text()
+    rtl.write_text(text.replace("assign ready = clear_n && sync == 2'b11 && count == 5'(SlowAt)\n"
+                                "      && awake_q && !fast_q && !mid_q && slow_q;", "assign ready = slow_q;"))
+    assert rtl.read_text() != text
+    print("running the state bench on an RTL copy whose ready follows slow_q alone")
+    assert sequencer_bench.run_states_bench(rtl, tmp_path)["failures"] > 0
+
+
+def test_sticky_slow_flop_makes_state_failures(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    text = rtl.read_text()
+    rtl.write_text(text.replace("slow_q <= advance &&", "slow_q <= slow_q || advance &&"))
+    assert rtl.read_text() != text
+    print("running the state bench on an RTL copy whose slow_q is sticky")
+    assert sequencer_bench.run_states_bench(rtl, tmp_path)["failures"] > 0
 
 
 def test_flops_on_the_falling_clock_edge_make_failures(tmp_path):
@@ -153,7 +285,7 @@ def runner(*args, env=None):
                           capture_output=True, text=True, env=env, cwd=ROOT)
 
 
-def test_runner_prints_both_figures(tmp_path):
+def test_runner_prints_every_figure(tmp_path):
     assert sequencer_bench.NETLIST.is_file(), "build/seq/afe_sequencer.v is missing; run make sequencer"
     print("running the whole runner")
     result = runner(env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
@@ -161,7 +293,11 @@ def test_runner_prints_both_figures(tmp_path):
     lines = result.stdout.splitlines()
     assert "failures = 0" in lines
     assert "unknown_outputs = 0" in lines
+    assert "state_failures = 0" in lines
+    assert "states = 2048" in lines
+    assert "ready_faults = 0" in lines
     assert (tmp_path / "sequencer_reset_netlist.log").is_file()
+    assert (tmp_path / "sequencer_states.log").is_file()
 
 
 def test_runner_without_iverilog_fails(tmp_path):

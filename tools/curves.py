@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+GENERATOR = "tools/curves.py"
 
 
 class CurveError(RuntimeError):
@@ -81,10 +82,15 @@ def pyplot():
     return plt
 
 
+def caption(title):
+    """The title with the name of this script, which made the picture."""
+    return title if GENERATOR in title else f"{title}, {GENERATOR}"
+
+
 def save(figure, title, picture):
-    figure.suptitle(title, fontsize=9)
+    figure.suptitle(caption(title), fontsize=9)
     figure.tight_layout()
-    figure.savefig(picture, dpi=90)
+    figure.savefig(picture, dpi=90, metadata={"Title": caption(title), "Software": GENERATOR})
 
 
 def plot_bode(folder, picture, title):

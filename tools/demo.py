@@ -18,7 +18,17 @@ import kit  # noqa: E402
 import measure  # noqa: E402
 
 BENCH = kit.ROOT / "bench"
-CELLS = Path(os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
+
+
+def standard_cells():
+    """The kit's sky130_fd_sc_hd transistor netlists, which the synthesised sequencer instantiates."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    cells = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not cells.is_file():
+        raise RuntimeError(f"{cells} not found")
+    return cells
 
 
 def compose(name, corner, params):
@@ -28,7 +38,7 @@ def compose(name, corner, params):
     body = re.sub(r"(?m)^\.include\s+(\S+)", lambda m: f".include {(BENCH / m[1]).resolve()}", body)
     extra = "".join(f".param {key}={value}\n" for key, value in params.items())
     body = re.sub(r"(?m)^\.end\s*$", lambda m: extra + ".end", body)
-    return f"{title}\n{kit.header(corner)}.include {CELLS}\n{body}"
+    return f"{title}\n{kit.header(corner)}.include {standard_cells()}\n{body}"
 
 
 def simulate(name, corner, folder, params=None):

@@ -79,15 +79,21 @@ def lookup(device, length, corner, gm_id, folder=None):
     return {name: float(np.interp(gm_id, ratio, table[order, k])) for k, name in enumerate(COLUMNS)}
 
 
-def plot(out, picture):
+def plot(out, picture, source=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # Check every table before drawing
+    tables = {(device, length): out / f"{device}_L{length:g}_tt.tsv" for device in DEVICES for length in (0.5, 2.0, 8.0)}
+    missing = [str(path) for path in tables.values() if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"{len(missing)} gm/ID tables missing, first {missing[0]}: run tools/gmid.py without --plot-only first")
+
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
     for device, style in zip(DEVICES, ["-", "--", "-.", ":"]):
         for length, color in zip([0.5, 2.0, 8.0], ["C0", "C1", "C2"]):
-            table = np.loadtxt(out / f"{device}_L{length:g}_tt.tsv")
+            table = np.loadtxt(tables[device, length])
             table = table[table[:, 0] >= table[np.argmax(table[:, 2]), 0]]
             axes[0].semilogy(table[:, 2], table[:, 1], style, color=color, lw=1,
                              label=f"{device} L={length:g}" if length == 0.5 or device == "nfet_01v8" else None)
@@ -95,19 +101,29 @@ def plot(out, picture):
     axes[0].set(xlabel="gm/ID (1/V)", ylabel="ID/W (A/um)", xlim=(3, 30))
     axes[1].set(xlabel="gm/ID (1/V)", ylabel="gm/gds", xlim=(3, 30), yscale="log")
     axes[0].legend(fontsize=6)
-    figure.suptitle("SKY130 gm/ID at tt, 27 C, VDS 0.6 V (schematic, tools/gmid.py)", fontsize=9)
+    title = "SKY130 gm/ID at tt, 27 C, VDS 0.6 V, from the schematic device models by tools/gmid.py"
+    title += f" ({source})" if source else ""
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     picture.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(picture, dpi=90)
+    figure.savefig(picture, dpi=90, metadata={"Title": title, "Software": "tools/gmid.py"})
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(kit.ROOT / "build/gmid"))
     parser.add_argument("--plot", default="")
+    parser.add_argument("--plot-only", action="store_true", help="draw the plot from the tables in --out, without sweeping")
+    parser.add_argument("--source", default="", help="the run that made the tables, for the plot's title")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     out = Path(args.out)
+    if args.plot_only:
+        if not args.plot:
+            parser.error("--plot-only needs --plot")
+        plot(out, Path(args.plot), args.source)
+        print(f"gmid: plot {args.plot} from the tables in {out}")
+        return
     out.mkdir(parents=True, exist_ok=True)
     jobs = [(device, length, corner, out) for device in DEVICES for length in LENGTHS for corner in kit.CORNERS]
     print(f"gmid: {len(jobs)} sweeps into {out}", flush=True)
@@ -115,7 +131,7 @@ def main():
         for name in pool.map(sweep, jobs):
             print(f"gmid: wrote {name.name}", flush=True)
     if args.plot:
-        plot(out, Path(args.plot))
+        plot(out, Path(args.plot), args.source)
         print(f"gmid: plot {args.plot}")
 
 

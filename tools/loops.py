@@ -148,7 +148,19 @@ def read_ac(path):
     return frequency, dict(zip(["vdriver", "vload", "idriver", "iload"], vectors))
 
 
-def deck(top, netlist, loops, active, run, header):
+def loop_params(defaults, loop, name):
+    """The bench parameters of one loop: the configuration's defaults, overridden by the loop's own."""
+    unknown = set(loop.get("params", {})) - set(defaults)
+    if unknown:
+        raise LoopError(f"loop {name}: parameters {sorted(unknown)} have no default in [params]")
+    values = {**defaults, **loop.get("params", {})}
+    for key, value in values.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise LoopError(f"loop {name}: parameter {key} is not a number")
+    return values
+
+
+def deck(top, netlist, loops, active, run, header, defaults=None):
     """One ac deck with one loop's probes driven, the others at zero."""
     loop = loops[active]
     differential = loop.get("mode", "single") == "differential"
@@ -158,6 +170,9 @@ def deck(top, netlist, loops, active, run, header):
         sign = 180 if differential and index == 1 else 0
         params.append(f".param loopv{tag}={int(index >= 0 and run == 'v')} loopvp{tag}={sign}"
                       f" loopi{tag}={int(index >= 0 and run == 'i')} loopip{tag}={sign}")
+    values = loop_params(defaults or {}, loop, active)
+    if values:
+        params.append(".param " + " ".join(f"{key}={value}" for key, value in sorted(values.items())))
     tag, net = loop["tags"][0], loop["probes"][0]["net"]
     instance = loop["instance"]
 
@@ -200,6 +215,7 @@ def measure(config_path, header_path, netlist_path, folder):
     netlist = Path(netlist_path).read_text()
     header = Path(header_path).read_text()
     loops = dict(config["loop"])
+    defaults = dict(config.get("params", {}))
 
     # Insert each distinct probe once; loops on two instances of one cell share it
     placed = {}
@@ -221,7 +237,7 @@ def measure(config_path, header_path, netlist_path, folder):
         runs = {}
         for run in ("v", "i"):
             path = folder / f"loop_{name}_{run}.spice"
-            path.write_text(deck(top, netlist, loops, name, run, header))
+            path.write_text(deck(top, netlist, loops, name, run, header, defaults))
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
             log = done.stdout + done.stderr
             (folder / f"loop_{name}_{run}.log").write_text(log)

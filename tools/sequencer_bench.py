@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer testbench and reset test in Icarus."""
+"""Sequencer testbench, state recovery bench and reset test in Icarus."""
 
 import argparse
 import os
@@ -10,13 +10,19 @@ import sys
 import time
 from pathlib import Path
 
+import seq2spice
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb/afe_sequencer_tb.sv"
 RESET = ROOT / "tb/afe_sequencer_reset_tb.sv"
+STATES = ROOT / "tb/afe_sequencer_states_tb.sv"
 RTL = ROOT / "rtl/afe_sequencer.sv"
 NETLIST = ROOT / "build/seq/afe_sequencer.v"
 CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 TIMEOUT = 600
+
+# Every combination of the RTL's 11 flops: sync, count and the four phase flops
+STATE_COUNT = 2 ** 11
 
 BENCH_CASE = re.compile(r"case (\w+): (\d+) failures in (\d+) checks, (\d+) (?:of (\d+) expected )?wakes")
 BENCH_FAIL = re.compile(r"FAIL \d+ ns \w+: \S.*")
@@ -25,6 +31,14 @@ BENCH_SUMMARY = re.compile(r"summary: (\d+) failures in (\d+) checks")
 RESET_RUN = re.compile(r"run (\w+): (\d+) unknown in (\d+) samples, ready (?:after (\d+) clock edges|never rose)")
 RESET_UNKNOWN = re.compile(r"UNKNOWN \d+ ns \w+: \S.*")
 RESET_SUMMARY = re.compile(r"summary: (\d+) unknown in (\d+) samples, (\d+) of (\d+) runs reached ready")
+STATES_GROUP = re.compile(r"start (\w+): (\d+) failures in (\d+) states, longest (\d+) edges")
+STATES_FAIL = re.compile(r"FAIL state sync [01]{2} count [01]{5} phase [01]{4} [\w ]+: \S.*")
+STATES_SUMMARY = re.compile(r"summary: (\d+) failures in (\d+) states, (\d+) checks")
+
+# Cells of the netlist whose output moves one way for each input: gates, inverters and buffers
+UNATE_CELL = re.compile(r"sky130_fd_sc_hd__(?:[ao]\d+(?:bb?\d*)?[ao]i?|n?(?:and|or)\d(?:bb?)?|inv|clkinv|clkinvlp"
+                        r"|buf|clkbuf|bufbuf|bufinv|maj3)_\d+")
+FLOP_CELL = re.compile(r"sky130_fd_sc_hd__df\w+_\d+")
 
 
 class BenchError(Exception):
@@ -140,8 +154,71 @@ def parse_reset(text, source="reset test output"):
             "lines": [match[0] for match in lines], "unknown_lines": [match[0] for match in found["unknown"]]}
 
 
+def parse_states(text, source="state bench output"):
+    found, summary = sorted_lines(text, {"group": STATES_GROUP, "fail": STATES_FAIL}, STATES_SUMMARY, source)
+    failures, states, checks = (int(value) for value in summary.groups())
+    groups = [(match[1], int(match[2]), int(match[3]), int(match[4])) for match in found["group"]]
+    if not groups:
+        raise BenchError(f"{source} reports no group of states")
+    if len({group[0] for group in groups}) != len(groups):
+        raise BenchError(f"{source} reports a group of states twice")
+    if sum(group[1] for group in groups) != failures or sum(group[2] for group in groups) != states:
+        raise BenchError(f"{source}: the group lines do not add up to the summary")
+    if len(found["fail"]) != failures:
+        raise BenchError(f"{source} lists {len(found['fail'])} failures but counts {failures}")
+    if states == 0 or checks == 0:
+        raise BenchError(f"{source} tried no state")
+    return {"failures": failures, "states": states, "checks": checks, "groups": groups,
+            "group_lines": [match[0] for match in found["group"]],
+            "fail_lines": [match[0] for match in found["fail"]]}
+
+
+def ready_cone(verilog, output="ready"):
+    """Faults of the netlist's ready against a tree of unate cells that reads each flop and input once.
+
+    Such a tree over a product of terms moves once when every changing term moves the same way, so
+    ready cannot pulse at the step into slow mode."""
+    try:
+        _, ports, instances, aliases = seq2spice.parse(verilog)
+    except ValueError as error:
+        raise BenchError(f"the netlist does not parse: {error}") from None
+    if output not in ports:
+        raise BenchError(f"the netlist has no port {output}")
+    drivers = {}
+    for cell, name, pins in instances:
+        for pin in ("X", "Y", "Q", "Q_N"):
+            if pin in pins:
+                drivers[pins[pin]] = (cell, name, pins)
+
+    faults, reached, pending = [], set(), [output]
+    while pending:
+        net = pending.pop()
+        while net in aliases:
+            net = aliases[net]
+        if net in reached:
+            faults.append(f"{net} reaches {output} twice")
+            continue
+        reached.add(net)
+        if net not in drivers:
+            if net not in ports:
+                faults.append(f"{net} has no driver")
+            continue
+        cell, name, pins = drivers[net]
+        if FLOP_CELL.fullmatch(cell):
+            continue
+        if not UNATE_CELL.fullmatch(cell):
+            faults.append(f"{name} is a {cell}, which is not a unate gate")
+            continue
+        pending.extend(value for pin, value in pins.items() if pin not in ("X", "Y"))
+    return faults
+
+
 def total_unknown(*results):
     return sum(result["unknown"] for result in results)
+
+
+def total_failures(*results):
+    return sum(result["failures"] for result in results)
 
 
 def run_logic_bench(rtl, out, parameters=(), timeout=TIMEOUT):
@@ -149,6 +226,16 @@ def run_logic_bench(rtl, out, parameters=(), timeout=TIMEOUT):
     compile_bench([BENCH, rtl], "afe_sequencer_tb", image, parameters=parameters, timeout=timeout)
     text = simulate(image, Path(out) / "sequencer_tb.log", timeout)
     return parse_bench(text, "the testbench")
+
+
+def run_states_bench(rtl, out, timeout=TIMEOUT):
+    image = Path(out) / "sequencer_states.vvp"
+    compile_bench([STATES, rtl], "afe_sequencer_states_tb", image, timeout=timeout)
+    text = simulate(image, Path(out) / "sequencer_states.log", timeout)
+    result = parse_states(text, "the state bench")
+    if result["states"] != STATE_COUNT:
+        raise BenchError(f"the state bench tried {result['states']} states, not all {STATE_COUNT} states of the flops")
+    return result
 
 
 def run_reset_test(sources, out, label, defines=(), timeout=TIMEOUT):
@@ -188,6 +275,12 @@ def main(argv=None):
             raise BenchError(f"netlist {args.netlist} is older than {args.rtl}; make sequencer rebuilds it")
         cells = kit_cells()
 
+        # Structure of ready in the netlist
+        print(f"ready in {args.netlist}", flush=True)
+        cone = ready_cone(args.netlist.read_text())
+        show(cone)
+        print(f"ready: {len(cone)} faults of its tree", flush=True)
+
         # Self-checking testbench on the RTL
         print(f"testbench on {args.rtl}", flush=True)
         start = time.monotonic()
@@ -196,6 +289,15 @@ def main(argv=None):
         show(bench["coverage"])
         show(bench["fail_lines"])
         print(f"testbench: {bench['failures']} failures in {bench['checks']} checks, "
+              f"{time.monotonic() - start:.1f} s", flush=True)
+
+        # Recovery from every state of the flops on the RTL
+        print(f"state bench on {args.rtl}", flush=True)
+        start = time.monotonic()
+        states = run_states_bench(args.rtl, args.out, timeout=args.timeout)
+        show(states["group_lines"])
+        show(states["fail_lines"])
+        print(f"state bench: {states['failures']} failures in {states['states']} states, "
               f"{time.monotonic() - start:.1f} s", flush=True)
 
         # Reset test on the RTL, then on the netlist in the kit's cells
@@ -214,8 +316,11 @@ def main(argv=None):
         print(f"sequencer_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"failures = {bench['failures']}")
+    print(f"failures = {total_failures(bench, states) + len(cone)}")
     print(f"unknown_outputs = {total_unknown(*results)}")
+    print(f"state_failures = {states['failures']}")
+    print(f"states = {states['states']}")
+    print(f"ready_faults = {len(cone)}")
     return 0
 
 

@@ -1,0 +1,37 @@
+* athmr-afe power-up with en tied to a ramping rail
+.include ../spice/afe_core.spice
+.include gpio_rail.inc
+.param imbalance=0.0108 bridge_noise=1 t_ramp=10u t_clk=0.5u
+.param clock_cycles={floor((t_ramp+45e-6)*1e6)} t_marker_start={t_ramp*1.3/vdd} t_marker={t_ramp+40e-6}
+
+* Rail shared with the CPU, from 0 V to the corner's supply in t_ramp
+* The CPU's own current pulses are left out, because the microcontroller sits in its power-on reset
+* through the ramp.
+vsupply rail 0 pwl(0 0 {t_ramp} {vdd})
+rrail rail rail_l 1
+lrail rail_l vdd 2n
+
+* en tied to the rail through 100 ohm, as a GPIO that comes up high
+ren rail en 100
+
+* Sensor bridge and ADC load
+rb1 brg bp {240*(1-imbalance)} noisy={bridge_noise}
+rb2 bp 0 {240*(1+imbalance)} noisy={bridge_noise}
+rb3 brg inn {240*(1+imbalance)} noisy={bridge_noise}
+rb4 inn 0 {240*(1-imbalance)} noisy={bridge_noise}
+cadcp outp 0 5p
+cadcn outn 0 5p
+
+vsig inp bp dc 0
+xdut vdd 0 clk en inp inn brg outp outn ready afe_core
+
+* KLU as in the wake bench; the clock sets the step until t_marker, the 3 ms tail only the servo
+.option klu
+.tran 20n {t_ramp+3m} 0 5u
+.control
+save outp outn ready vdd xdut.xanalog.vc xdut.bgood
+run
+wrdata ramp.dat v(outp) v(outn) v(vdd) v(ready)
+wrdata servo.dat v(xdut.xanalog.vc) v(xdut.bgood)
+.endc
+.end
