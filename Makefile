@@ -13,8 +13,8 @@ GMID_JOBS ?= 8
 COMMIT = $(or $(shell git describe --always --dirty --exclude '*' 2>/dev/null),$(error git cannot name the commit of this tree))
 export TMPDIR := /tmp
 
-.PHONY: all deps kit flow-home build gmid gmid-plot sequencer layout plots curves records demo test unit signoff \
-  crossings clean
+.PHONY: all deps kit flow-home build gmid gmid-plot sequencer layout plots curves records powerup demo test unit \
+  signoff crossings clean
 
 all: build
 
@@ -107,6 +107,14 @@ records: build
 	signoff sim signoff/afe.toml model --out build/records
 	$(PYTHON) model/records.py build/records/spec/model --out doc/records --picture doc/plots/model_records.png \
 	  --source "$(SOURCE)"
+
+# Power-up on a 100 us rail ramp with en tied to the rail, at every corner, written to
+# doc/records/powerup_ramp_100us.csv with the commit that ran it
+powerup: build
+	rm -rf build/powerup
+	status=0; signoff sim signoff/afe.toml ramp --samples 0 --at t_ramp=1e-4 --out build/powerup || status=$$?; \
+	{ echo "# make powerup: signoff sim signoff/afe.toml ramp --at t_ramp=1e-4, $(SOURCE), exit status $$status"; \
+	  cat build/powerup/spec/values.csv; } > doc/records/powerup_ramp_100us.csv; exit $$status
 
 # Main job: wake-up and tone read at tt, with plots
 demo: build

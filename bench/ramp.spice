@@ -1,8 +1,13 @@
 * athmr-afe power-up with en tied to a ramping rail
 .include ../spice/afe_core.spice
 .include gpio_rail.inc
-.param imbalance=0.0108 bridge_noise=1 t_ramp=10u t_clk=0.5u
-.param clock_cycles={floor((t_ramp+45e-6)*1e6)} t_marker_start={t_ramp*1.3/vdd} t_marker={t_ramp+40e-6}
+.param imbalance=0.0108 bridge_noise=1 t_ramp=10u
+
+* The clock runs from the time the rail reaches 0.6 V, below which neither the GPIO stage nor the
+* receiver can switch, to 45 us after the ramp; the step marker from 1.3 V, below every threshold of
+* bias-good, to 40 us after the ramp
+.param t_clk={t_ramp*0.6/vdd} clock_cycles={floor((t_ramp-t_clk+45e-6)*1e6)}
+.param t_marker_start={t_ramp*1.3/vdd} t_marker={t_ramp+40e-6}
 
 * Rail shared with the CPU, from 0 V to the corner's supply in t_ramp
 * The CPU's own current pulses are left out, because the microcontroller sits in its power-on reset

@@ -3,7 +3,7 @@ Design review of athmr-afe
 
 The plan was reviewed against the specification before design work started, by reviewers who had no part in it. Each row is a failing case that was shown by hand, the fix that the design carries, and the check that covers it. The state says whether that check runs in CI now.
 
-Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``). Rows L1 onwards are failures met while the sequencer's verification, its flow and the model were built, which the plan had not foreseen.
+Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``). Rows L1 onwards are failures met while the sequencer's verification, its flow and the model were built, which the plan had not foreseen. Row H1 is a case outside the project's benches, a power-up with en tied high, and rows B1 to B4 come from the review of the plan's repair of it. Rows V2 to V7 come from a review of the signed-off design, which read the netlists, benches, model and documents against the specification and reran six short simulations on a copy.
 
 .. list-table::
    :header-rows: 1
@@ -120,15 +120,81 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
    * - X1
      - At fs with low passives, 1.98 V and 85 °C, the main beta multiplier's reference current to afe_gain is 15.66 uA, over the 15.5 uA that the project's own block limit allows. The chain rows hold there.
      - low
-     - None yet. The current follows the main core, which the LNA fix left unchanged.
+     - None kept. Three attempts on the main core (longer PMOS, the pair's bodies on their sources, longer NMOS mirrors) are recorded in the design notes, and the closest left 15.54 uA. A cascode on the core's K side is the remaining fix, and needs a start-up path of its own.
      - ``make crossings`` (``afe_bias_refs``)
-     - open, listed in ``signoff/pending``
+     - open, listed in ``signoff/pending`` with the three attempts
    * - L1
      - The microcontroller drives en with a 2 ns edge through 100 ohm, but the slow library (ss, -40 °C, 1.60 V) limits the input transition of the sequencer's first cells to 1.5 ns. With a 1.5 ns edge on en the routed sequencer already showed a slew violation at its input buffer.
      - low
-     - None yet. The flow times en with a 1.0 ns edge. en needs a buffer or Schmitt trigger of its own in front of the sequencer, as the clock has in ``afe_clock_rx``.
+     - en enters through ``afe_en_rx``, a Schmitt trigger and a taper of three inverters, whose edge at the sequencer is at most 0.26 ns (``bench/blocks/afe_en_rx.spice``). The flow times en and bias-good with 0.75 ns, which covers both.
      - ``flow_setup`` and ``flow_hold`` with the edge in ``flow/afe_sequencer.sdc``; the wake rows, which drive en with the 2 ns edge on transistors
-     - open, listed in ``signoff/pending``
+     - covered
+   * - H1
+     - The rail ramps over 10 us with en tied to it. No flop of the sequencer is cleared, so they come up with ready, preset, fast and mid high at once, the clock receiver stops the clock because ready is high, and the output holds its preset value (+288 mV at tt, 244 mV from its final value) with ready asserted.
+     - high
+     - afe_bias has a bias-good output that clears the sequencer beside en, and the sequencer leaves any state that a clear did not reach, with ready only in its end state.
+     - ``powerup_error`` and ``powerup_ready`` (``bench/ramp.spice``, 10 us and 1 ms ramps with en tied to the rail and the clock running, at every corner); ``brownout_error`` and ``brownout_ready``; ``logic_bench`` and ``logic_reset``
+     - covered
+   * - B1
+     - A bias-good from the core current alone rises at 0.92 to 1.05 V, so on a 1 ms ramp the whole sequence runs before the chain works, and ready stands over a wrong output for milliseconds.
+     - high
+     - bias-good also needs a rail comparator against vbg, rising near 1.50 V and falling near 1.45 V, and a headroom lock below it. The comparator is switched off with en.
+     - ``powerup_ready`` and ``powerup_error`` at every corner; ``bench/blocks/afe_bias_bgood.spice`` (5 ms ramp up and down: 1.447 to 1.569 V rising, 1.408 to 1.531 V falling at the three corners); ``sleep_current``
+     - covered at the locked corners. The threshold follows vbg, and reaches 1.616 V at fs, low passives and 85 °C and up to 1.646 V in mismatch samples at ff_hot, which stays open in ``signoff/pending``
+   * - B2
+     - The sequence now starts from bias-good, so its delay adds to ready's. Beyond 1.0 us it pushes ready out of the 19 to 20.6 us window of the wake bench.
+     - medium
+     - bias-good charges its stretch node through a 0.45 uA copy for its first rise after en, about 0.3 us, and rises 0.30 to 0.60 us after en.
+     - ``bgood_delay`` at every corner and ``bgood_delay_mismatch`` (10 samples); the wake bench's window
+     - covered
+   * - B3
+     - With sticky phase flops, a state that a clear missed can hold preset, fast or mid for good, or reach ready without a sequence.
+     - medium
+     - The count saturates at its end value, every phase flop is reloaded from the count on each edge, a state off the sequence loads zero, and ready is one product of the clear and every flop, high only in the end state.
+     - ``tb/afe_sequencer_states_tb.sv``, which deposits all 2,048 states of the flops with en and bias-good high and the clock running, in ``logic_bench``; ``ready_faults``, which checks that the netlist builds ready as one tree
+     - covered
+   * - B4
+     - A dip that just reaches the threshold gives a clear pulse shorter than the flops' minimum width, which clears some flops and not others and rebuilds H1.
+     - medium
+     - Every fall of bias-good is stretched to at least 1 us by a 30 nA recharge of a 133 fF node into a Schmitt trigger, armed once bias-good has been high.
+     - ``bench/blocks/afe_bias_bgood.spice`` (dips of 10 ns and 100 ns give no pulse, dips of 0.5 and 1 us give at least 2.2 us at every corner); ``brownout_error`` (5 us dip to 1.0 V)
+     - covered on the bias block. A bench of the sequencer's cells with dips at the threshold was not run
+   * - V2
+     - The wake rows ran one imbalance sign. With the other sign, vc settles near 0.13 V, close to the floor of the servo OTA's nanoampere mirror.
+     - medium
+     - None needed in the circuit.
+     - ``wake_negative`` at ss_cold and ff_hot from both servo starts
+     - covered
+   * - V3
+     - The benches called a 1 % imbalance 5 mV, but the bridge top is 0.465 V at ss_cold, which gives 4.64 mV.
+     - low
+     - The decks use 1.08 %, at least 5.02 mV at every corner.
+     - ``wake``, ``read``, ``psrr``, ``ac``, ``noise``, ``loops`` decks
+     - covered
+   * - V4
+     - The servo loop's stability was shown in slow mode only, while it crosses over 300 to 500 times higher in fast and mid mode.
+     - low
+     - ``bench/loops.toml`` breaks the servo loop in fast and mid mode too, with the mode inputs set through ``tools/loops.py``'s loop parameters.
+     - ``stability`` (``servo_fast`` and ``servo_mid`` at every corner)
+     - covered
+   * - V5
+     - A dead start-up read as 0 us, the startup bench probed only the LNA's reference, and a one-sample tail made the wake figure nan with exit 0. A model test skipped itself without ngspice.
+     - medium
+     - The settle figure needs each signal to enter its band after enable and end above a floor, the startup bench probes all seven reference currents and prints the slowest, the wake figure fails on fewer than two tail points or a non-finite value, and no test skips.
+     - ``tests/test_measure.py``, ``tests/test_model.py``; ``startup``
+     - covered
+   * - V6
+     - ``.ci/run`` installed only make, patch and git were neither installed nor checked, pip installed into whichever Python came first, and machine paths stood in committed files.
+     - medium
+     - ``.ci/run`` installs every Debian package that it calls and checks the chip tools, the Makefile installs the Python packages into ``build/venv`` and puts it first on PATH for every recipe and every script that signoff runs, and a missing PDK_ROOT or FLOW_HOME stops with an error.
+     - ``.ci/run`` in a fresh clone with an empty HOME; ``make deps`` with Debian's own Python, which refuses pip
+     - covered
+   * - V7
+     - The step into slow mode was quoted as 1.7 mV beside a plot that shows about 2.2 mV, tables named no run, ``doc/crossings.csv`` could mix passes, and no target wrote ``doc/plots/gmid.png``.
+     - low
+     - Every figure names its source and run, ``doc/crossings.csv`` carries the commit and date of the pass of each row, ``make gmid-plot`` writes the gm/ID plot, and the plot scripts name themselves in their titles.
+     - reading of the documents
+     - covered for the files that the last passes wrote; the crossed-corner table predates the pass columns and reads ``unrecorded`` until ``make crossings`` runs again
    * - L2
      - The model fits each noise source as a white level with a 1/f corner, which cannot follow the references' noise through their RC filters. Its input-referred noise at 100 kHz reads 0.4 to 0.5 nV/√Hz above .noise, and its spectrum strays by up to 1.6 dB near 3 kHz.
      - low

@@ -8,6 +8,16 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **gm/ID lookup read the leakage branch.** Below the peak of gm/ID the drain current is set by junction leakage, so the curve folds back, and an interpolation over the whole sweep mixed both branches (a pfet_01v8_lvt appeared to need 0.03 V of VSG at ff_hot). `tools/gmid.py` now keeps only the branch above the peak.
 
+**Reference current to afe_gain at one crossing.** At fs with low passives, 1.98 V and 85 °C, the main core's copy to afe_gain is 15.66 uA against the 15.5 uA block limit of `signoff/crossings/corners.toml` (15.12 uA there at 1.62 V, 10.85 uA at tt, 7.49 uA at ss_cold, 14.99 uA at ff_hot). The core has no cascode, so its current rises 3.6% from 1.62 to 1.98 V, and it follows the pfet_01v8_lvt threshold. Three attempts were made on `bench/blocks/afe_bias_refs.spice` (schematic), and none was kept.
+
+| Attempt | Change | fs, low, 1.98 V, 85 °C | same at 1.62 V | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 | Every PMOS on pg twice as long and twice as wide | 16.42 uA | 16.04 uA | 11.11 uA | 7.57 uA | 15.62 uA |
+| 2 | Bodies of xp2a to xp2d on their sources | 21.13 uA | not run | 14.36 uA | 9.74 uA | not run |
+| 3 | xn3, xn4 and every copy of nd twice as long and twice as wide | 15.54 uA | 15.04 uA | 10.79 uA | 7.47 uA | 14.87 uA |
+
+Attempt 1 cut the rise with supply from 3.6 to 2.3%, but the longer devices moved the threshold term and raised the ratio of fs to tt. Attempt 2 showed that body effect is about 30% of the pair's source-gate difference, and widened the spread. Attempt 3 came within 0.04 uA. The fix that remains is a cascode on the core's K side. Its gate cannot come from vcp2, which is held at vdd until the core runs, so it needs a start-up path of its own. The miss stays in `signoff/pending`, and the chain rows hold at that crossing.
+
 ## Input stage and bridge driver
 
 **LNA gain over the crossed corners.** The LNA's gain is R_L'/(R_S/2 + 1/gm). At tt, R_S/2 is about 25 ohm and the input pair's 1/gm is 160 ohm, so the resistors set only about 14% of the denominator and the pair's transconductance sets 86%. A 10% change of gm moves the LNA gain by about 0.7 dB. The load R_L' is 1.83 kohm: R_L (2.7 kohm) in parallel with the gain stage's input resistors and about 8 kohm of device output resistance, which nearly halves from -40 to 85 °C. When the LNA took its reference from the main beta multiplier, the chain gain spread from 33.14 to 35.71 dB over the 24 crossings of `make crossings` (schematic), and missed the row at 1.98 V and -40 °C with fs and ff devices. That current rises 5 to 8% from 1.62 to 1.98 V, moves ±8% with the pfet_01v8_lvt threshold, and rises only 1.27 times from -40 to 85 °C. The LNA now takes its reference from a cascoded NMOS beta multiplier in weak inversion inside `afe_bias`, at 40 uA. Its current follows UT/R_B, holds within about 1% over the supply range, does not depend on the PMOS threshold, and is unchanged at tt. The chain gain then spans 33.11 to 34.90 dB over the crossings and 34.02 to 34.75 dB at the locked corners (schematic). The low end is set by the LNA itself at 85 °C and 1.62 V with low resistors, where its gain no longer rises with current. The wake run of `make crossings` gave 0.32 to 3.97 mV at the 24 crossings (worst at fs, low passives, 1.98 V, -40 °C). With the loop at 5 uA its noise, which reaches the output through the pair's imbalance, raised the chain noise to 6.55 nV/rtHz, so it runs at 40 uA. A 0.15 um power-down PMOS leaked 0.3 uA into the new loop at 85 °C and 1.98 V, so its PMOS clamps are 1 um long.
@@ -78,7 +88,46 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **Loop probe on a port.** A probe that breaks a net that is also a port of the block cannot read the driver side by name inside the instance. `tools/loops.py` now takes the driver side as the load side less the probe voltage.
 
+**Dead start-up read as settled.** The settle figure took the final value as its reference, so a bias that never started (about 2 pA before and after enable) sat inside its band and read 0 us, and the startup bench probed only the LNA's reference. `tools/measure.py settle` now needs every signal to lie outside its band at enable, enter it later and end above a floor (1 uA), and the startup bench probes all seven reference currents and prints the slowest. At tt they settle in 0.17 to 0.32 us (ib_lna the slowest), and the same deck with en held low fails and names all seven.
+
 **Noise figure read from a noise plot.** ngspice's `meas` does not read the noise plot, so `bench/noise.spice` runs `.noise` at the single frequency of 100 kHz and prints that point.
+
+## Power-up and enable
+
+**Lock-up with en tied high.** The sequencer's flops were cleared only by en low. With en tied to a rail that ramps over 10 us (a GPIO that comes up high, or a brown-out while the pin stays high), no flop was ever cleared, and the flops came up with ready, preset, fast and mid all high at once. The clock receiver stops the sequencer's clock while ready is high, so that state could never be left. The output sat at its preset value, +288 mV, to the end of a 3 ms run at tt with the LNA and servo OTA extracted, 244 mV from its final value, while ready told the microcontroller that it was valid. Two changes remove the lock-up. `afe_bias` has a bias-good output that clears the sequencer beside en, and the sequencer leaves any state that a clear did not reach.
+
+**Bias-good.** bgood is high only while en is high, the main core carries at least about a third of its current, the rail is above the headroom lock, and a rail comparator sees vdd above its threshold. The comparator compares a tap of a 70-unit res_high_po divider (about 430 kohm, switched off with en) with vbg. Its hysteresis comes from shorting three units of the lower string once the rail is up. A stretch node of 133 fF is emptied while that condition fails and recharged while it holds, and a Schmitt trigger on it drives bgood through a taper of three inverters. Before the first rise after en the node charges through a 0.45 uA copy of the core current in about 0.3 us, which also waits out the start-up overshoot of vbg. Once bgood has been high, an arming latch leaves only a 30 nA copy, so every later fall of bgood lasts at least 1 us. With en low nothing in the new circuit draws current. The figures on `bench/blocks/afe_bias_bgood.spice` (5 ms ramp up and down with en tied to the rail, then dips to 10 mV below the falling threshold; schematic):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rising threshold | 1.510 V | 1.447 V | 1.569 V |
+| Falling threshold | 1.473 V | 1.408 V | 1.531 V |
+| Highest bgood from 0.6 V to the threshold, up and down | 0.7 uV | 4.9 mV | 0.9 uV |
+| Shortest low pulse after a 0.5 or 1 us dip (10 and 100 ns dips give none) | 3.5 us | 6.3 us | 2.2 us |
+| Delay after en (`bench/bgood.spice`) | 0.42 us | 0.60 us | 0.30 us |
+
+A scan of dip lengths from 100 ns to 1 us gave a shortest low pulse of 2.05 us (ff_hot, 410 ns dip). Ten mismatch samples at ss_cold gave delays of 0.580 to 0.661 us.
+
+Six failures were met while bias-good was built.
+
+- The first current sense compared a copy of the NMOS side with a long standard-Vt PMOS. At ff_hot below 0.85 V, leakage of the core's lvt devices holds the core near 1% of its current with vbg at 0 V, and the sense read the core as running, so bgood reached 0.65 V on a 0.8 V rail. The sense is now a quarter copy of xp1 into 800 kohm of res_high_po, which sits at 0 V whenever the core is off.
+- At low rails the core runs short of headroom with vbg below the divider's tap, so the comparator read the rail as up (ff_hot, 0.64 V). A headroom lock, a standard-Vt PMOS against a 0.26 uA copy of xn3, holds bgood low until 1.06 to 1.19 V.
+- With a first rise that bypassed the stretch, the start-up undershoot of vbg let bgood pulse when en rose on a rail at 1.40 V (ff_hot). The first rise now charges the stretch node for about 0.3 us.
+- The new logic first added 230 nA of sleep current, and the enable receiver 127 to 307 nA, because a 0.15 um pfet_01v8 leaks about 52 nA per um at ff_hot against about 5 pA per um at 0.25 um. The new PMOS devices are 0.25 or 0.5 um long.
+- With a 50 nA recharge copy the shortest stretch was 1.09 us at ff_hot, too close to 1 us. A 30 nA copy gives 2.05 us.
+- The first split of the divider put the falling threshold at 1.400 V at ss_cold. The 23/44/3 split gives 1.408 V.
+
+Two more came up when the block went into the chip. With en tied to the rail, the arming latch powered up in either state, and armed it held the first rise to the 30 nA copy, 2 to 7 us after the threshold. The latch is now also cleared while the headroom lock holds bgood low. The single 2/0.5 output inverter gave bgood a 1.9 ns edge at ss_cold, beyond the 1.5 ns input transition that the slow library allows the sequencer's cells. A taper of three inverters gives 0.47 to 0.71 ns.
+
+**Threshold spread beyond the locked corners.** The comparator's threshold follows vbg, which moves by -3.5% at ss_cold and +3.3% at ff_hot with a 1.5 V rail, and by about ±6% at the skewed crossings at 85 °C. The rising threshold spans 1.40 V (sf, high passives, 85 °C) to 1.616 V (fs, low passives, 85 °C), and the falling one 1.365 to 1.577 V (schematic, `bench/blocks/afe_bias_bgood.spice` at the crossings). Under mismatch vbg has a sigma of about 1.6% at tt (ten samples, 0.968 to 1.024 V), and three samples at ff_hot put the rising threshold at 1.564 to 1.646 V. The cause is the main core, which runs in moderate inversion with small devices: doubling the width and length of every core MOSFET halved the spread of vbg in a trial that was not kept. At 1.62 V and 85 °C a fs part can therefore sit at its threshold, so this stays open in `signoff/pending` until the comparator has a better-matched reference.
+
+A short false release remains possible where the core starts late: on a 10 us ramp at ff_hot, bgood rose at 1.356 V for under 0.1 us and then stayed low for more than 2 us. Every flop is cleared together again after it, so it can start at most the synchroniser's first flop.
+
+**Enable receiver.** en now enters through `afe_en_rx`, a Schmitt trigger like the clock's followed by a taper of three inverters, which feeds the sequencer and every block's enable. With the enable net's gates and the 150 fF wiring estimate of `afe_core`, `bench/blocks/afe_en_rx.spice` gives thresholds of 1.09 and 0.59 V at tt (0.49 V of hysteresis, 0.44 V at ff_hot and 0.65 V at ss_cold), a 10 to 90% edge of at most 0.26 ns, one output edge for a 1 us pin edge, and under 0.3 nA of static current with en low or high at every corner. The flow now times en and bgood with 0.75 ns, which covers both receivers' edges, and its slack stays positive (setup 5.111 ns, hold 0.174 ns, no violation).
+
+**Sequencer that recovers from any state.** The sequencer is cleared while en or bgood is low, every flop together, and the clear ends only through the two-flop synchroniser. The count rises by one on each edge to its end value, 17, and holds there. Each phase flop is reloaded from the count on every edge, so none is sticky, and a state that the sequence never passes through (phase flops that disagree with the count, a count past the end, or the synchroniser at 10) loads zero and runs a full sequence, at most 19 edges to the end state. ready is one product of the clear and all eleven flops, so it is high only in the end state and never with preset, fast or mid. The phase timing is unchanged. `tb/afe_sequencer_states_tb.sv` deposits all 2,048 states of the flops with en and bgood high and the clock running, and every one reaches the end state, through a full sequence unless it started on it. The sequencer grew from 35 to 51 cells (417 to 563 MOSFETs).
+
+Three failures were met on the way. With the count gated by the synchroniser at 11, synthesis built ready from the next-state logic, a path that can pulse at the step into slow mode, where a pulse inside a clock high phase would make a second rising edge in the clock receiver. With the clear among ready's terms, synthesis builds it as a tree that reads each flop once, and the sequencer bench checks that on the netlist of every build (`ready_faults`). With the count gated by the synchroniser's last flop alone, 18 states with the synchroniser at 10 showed fast for one cycle before they restarted, so the count needs the synchroniser at 11. In the testbenches, the power-up case first checked outputs while its inputs were still unknown, and now starts the clock after the supply ramp.
 
 ## Sequencer verification and flow
 
@@ -86,7 +135,7 @@ Each entry is a failure that was met while the design was built, with its cause 
 
 **`$isunknown` in Icarus 13.** It returned 1 for a concatenation or a sum even when every bit was known. The testbenches compare each bit with `=== 0` and `=== 1` instead.
 
-**Bound on en in the flow.** en has no fixed phase to the clock, so its recovery and removal checks are replaced by a bound from the clock edge to every flop's reset pin and to preset and settle. A 20 ns bound could not be met once the 12 ns GPIO delay and the 10 ns output budget were counted (-3.7 ns), and it is 30 ns. A 1.5 ns edge on en sat at the slow library's 1.5 ns transition limit and left a slew violation at the input buffer. The flow now times en with a 1.0 ns edge, while the benches drive it with 2 ns, which review row L1 keeps open.
+**Bound on en in the flow.** en has no fixed phase to the clock, so its recovery and removal checks are replaced by a bound from the clock edge to every flop's reset pin and to preset and settle. A 20 ns bound could not be met once the 12 ns GPIO delay and the 10 ns output budget were counted (-3.7 ns), and it is 30 ns. A 1.5 ns edge on en sat at the slow library's 1.5 ns transition limit and left a slew violation at the input buffer. The flow then timed en with a 1.0 ns edge while the benches drove it with 2 ns, until en got a receiver of its own (see "Enable receiver" above).
 
 **KLU and `.noise`.** ngspice's `.noise` stops with an error under `option klu`, so KLU is set in the transient decks only.
 
