@@ -2,7 +2,10 @@
 .include ../spice/afe_core.spice
 .include gpio_rail.inc
 .param imbalance=0.0108 bridge_noise=1 t_en=1u t_clk=1.5u t_dip=40u dip_v=1.0
-.param clock_cycles={floor((t_dip+52e-6)*1e6)} t_marker_start={t_dip} t_marker={t_dip+47e-6}
+
+* The second step marker runs from the rail's return, where bias-good can rise again, until the new
+* sequence has reached ready (about 26 us after the dip began); the clock stops 5 us after it
+.param t_marker_start={t_dip+6e-6} t_marker={t_dip+31e-6} clock_cycles={floor((t_marker-t_clk+5e-6)*1e6)}
 
 * Rail shared with the CPU: up at t = 0, then down to dip_v in 1 us, 5 us there, and back in 1 us
 * The CPU's own current pulses are left out, because the microcontroller's brown-out detector holds it
@@ -35,9 +38,9 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .option klu
 .tran 20n 3m 0 5u
 .control
-save outp outn ready vdd xdut.xanalog.vc xdut.bgood
+save outp outn ready rail xdut.xanalog.vc xdut.bgood
 run
-wrdata brownout.dat v(outp) v(outn) v(vdd) v(ready)
+wrdata brownout.dat v(outp) v(outn) v(rail) v(ready)
 wrdata servo.dat v(xdut.xanalog.vc) v(xdut.bgood)
 .endc
 .end

@@ -3,11 +3,11 @@
 .include gpio_rail.inc
 .param imbalance=0.0108 bridge_noise=1 t_ramp=10u
 
-* The clock runs from the time the rail reaches 0.6 V, below which neither the GPIO stage nor the
-* receiver can switch, to 45 us after the ramp; the step marker from 1.3 V, below every threshold of
-* bias-good, to 40 us after the ramp
-.param t_clk={t_ramp*0.6/vdd} clock_cycles={floor((t_ramp-t_clk+45e-6)*1e6)}
-.param t_marker_start={t_ramp*1.3/vdd} t_marker={t_ramp+40e-6}
+* The step marker runs while the sequencer can count, from the rail at 1.40 V, below bias-good's falling
+* threshold at every corner, to 40 us after the rail reaches 1.62 V. The clock runs from the rail at
+* 0.6 V, below which neither the GPIO stage nor the receiver can switch, to 5 us after the marker.
+.param t_marker_start={t_ramp*1.40/vdd} t_marker={t_ramp*min(1, 1.62/vdd)+40e-6}
+.param t_clk={t_ramp*0.6/vdd} clock_cycles={floor((t_marker-t_clk+5e-6)*1e6)}
 
 * Rail shared with the CPU, from 0 V to the corner's supply in t_ramp
 * The CPU's own current pulses are left out, because the microcontroller sits in its power-on reset
@@ -34,9 +34,9 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .option klu
 .tran 20n {t_ramp+3m} 0 5u
 .control
-save outp outn ready vdd xdut.xanalog.vc xdut.bgood
+save outp outn ready rail xdut.xanalog.vc xdut.bgood
 run
-wrdata ramp.dat v(outp) v(outn) v(vdd) v(ready)
+wrdata ramp.dat v(outp) v(outn) v(rail) v(ready)
 wrdata servo.dat v(xdut.xanalog.vc) v(xdut.bgood)
 .endc
 .end

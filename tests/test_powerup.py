@@ -128,3 +128,10 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
     assert run(tmp_path / "g.dat").returncode != 0
     time, outp, outn, rail, _ = ramp_wave()
     assert run(write(tmp_path / "three.dat", time, outp, outn, rail)).returncode != 0
+
+
+def test_rail_that_ends_exactly_at_the_level_reaches_it_at_the_ramp_end(tmp_path):
+    # At the low supply corner the ramp's end is 1.62 V itself
+    done = run(write(tmp_path / "r.dat", *ramp_wave(top=1.62)))
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "rail_up_us") == pytest.approx(10.0, abs=0.01)

@@ -12,15 +12,19 @@ import measure  # noqa: E402
 
 
 def rail_up(time, rail, level):
-    """Time of the last rise of the rail through level, after which it stays above."""
-    below = np.nonzero(rail < level)[0]
+    """Time of the last rise of the rail through level, after which it stays above.
+
+    A rail that ends exactly at level (1.62 V at the low supply corner) reaches it at the end of its
+    ramp, so samples within 1 uV of level count as reached.
+    """
+    below = np.nonzero(rail < level - 1e-6)[0]
     if len(below) == 0:
         raise measure.MeasureError(f"the rail never sits below {level:g} V, so no power-up was run")
     last = below[-1]
     if last == len(rail) - 1:
         raise measure.MeasureError(f"the rail ends below {level:g} V")
     # Interpolate between the last sample below and the first above
-    weight = (level - rail[last]) / (rail[last + 1] - rail[last])
+    weight = min(1.0, (level - rail[last]) / (rail[last + 1] - rail[last]))
     return float(time[last] + weight * (time[last + 1] - time[last]))
 
 
@@ -50,7 +54,7 @@ def ready_rise(time, rail, ready, after):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", help="wrdata file of outp, outn, vdd and ready")
+    parser.add_argument("file", help="wrdata file of outp, outn, the supply rail and ready")
     parser.add_argument("--rail", type=float, default=1.62, help="rail level from which the row counts")
     parser.add_argument("--after", default="25u", help="time after the rail reaches --rail at which the error counts")
     parser.add_argument("--final", default="0.1m", help="window at the end whose mean is the final value")

@@ -18,12 +18,13 @@ athmr-afe is a power-gated read front end for a 240 Ω magnetoresistive sensor b
                 vref_srv, settle              preset, fast, mid
                                                            |
   clk --> afe_clock_rx --> afe_sequencer (sky130_fd_sc_hd cells) --> ready
-  en  --> every block; afe_bias feeds each block a reference current and the four reference voltages
+  en  --> afe_en_rx --> every block and afe_sequencer; afe_bias feeds each block a reference current and
+                        the four reference voltages, and afe_sequencer bgood
 ```
 
 | Cell | Function | Ports after vdd vss |
 |---|---|---|
-| `afe_bias` | Beta multiplier with start-up, one 10 uA sink for each block, and four references from one temperature-compensated node | en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg |
+| `afe_bias` | Beta multiplier with start-up, one 10 uA sink for each block, four references from one temperature-compensated node, and bias-good from the core current and a rail comparator (about 1.51 V rising, 1.47 V falling at tt), whose every fall lasts at least 1 us | en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood |
 | `afe_sensor_bias` | Regulator that holds the bridge top at vref_brg (0.49 V, 2.1 mA); its reference filter is bypassed while settle is high | en ib vref settle brg |
 | `afe_lna` | PMOS-lvt input pair, gain R_L/(R_S/2 + 1/gm) = 10, own CMFB to vcm1 | en ib vcm inp inn outp outn |
 | `afe_gain` | Two-stage Miller amplifier with R_F/R_in feedback, gain 5, own CMFB to vcm2 | en ib vcm inp inn outp outn |
@@ -31,11 +32,12 @@ athmr-afe is a power-gated read front end for a 240 Ω magnetoresistive sensor b
 | `afe_servo_ota` | Symmetrical OTA in weak inversion. Its tail is a fast copy of the reference plus one small mirror fed by a 0.15 uA keeper in fast and mid and by a 1.1 nA divider in slow mode. Holds the preset switch on vc | en ib preset fast mid inp inn vc vref |
 | `afe_servo_inj` | Degenerated pair that steers up to ±50 uA into the LNA outputs from vc against a filtered vref_srv, bypassed while settle is high; holds Cs | en ib settle vc vref outp outn |
 | `afe_clock_rx` | Schmitt-trigger clock receiver that stops the sequencer clock once ready is high | in hold out |
-| `afe_sequencer` | `rtl/afe_sequencer.sv`, synthesised to sky130_fd_sc_hd and simulated as transistors | clk en preset fast mid settle ready |
-| `afe_analog` | All analog blocks with wire-load estimates between them (not a leaf) | en preset fast mid settle inp inn brg outp outn |
-| `afe_core` | `afe_analog`, `afe_clock_rx` and `afe_sequencer` (not a leaf) | clk en inp inn brg outp outn ready |
+| `afe_en_rx` | Schmitt-trigger enable receiver with a driver into every block's enable and the sequencer | in out |
+| `afe_sequencer` | `rtl/afe_sequencer.sv`, synthesised to sky130_fd_sc_hd and simulated as transistors | clk en bgood preset fast mid settle ready |
+| `afe_analog` | All analog blocks with wire-load estimates between them (not a leaf) | en preset fast mid settle inp inn brg outp outn bgood |
+| `afe_core` | `afe_analog`, `afe_en_rx`, `afe_clock_rx` and `afe_sequencer` (not a leaf) | clk en inp inn brg outp outn ready |
 
-The sequencer starts on en and runs from the microcontroller's 1 MHz clock. Preset is asserted from en until 5 us, fast from 5 to 11 us and mid from 11 to 19 us, after which the servo runs in its slow state and ready is asserted. Settle is asserted from en until ready and keeps the reference filters bypassed. Every output is one flop, or en combined with one flop, so no output glitches when several flops change on one edge. en low clears every flop at once.
+The sequencer starts once en and bgood are both high and runs from the microcontroller's 1 MHz clock. bgood rises 0.3 to 0.6 us after en. Preset is asserted from en until about 5 us, fast from 5 to 11 us and mid from 11 to 19 us, after which the servo runs in its slow state and ready is asserted. Settle is asserted from en until ready and keeps the reference filters bypassed. Every switch output is one flop, or en combined with one flop, so none glitches when several flops change on one edge. en low or bgood low clears every flop at once, so a power-up with en tied high, or a dip of the rail below about 1.45 V, also leads to a full sequence. The count saturates at its end value and each phase is reloaded from it on every clock edge, so any state that a clear did not reach leads to a full sequence, and ready is high only in the end state.
 
 ## Results
 
@@ -92,7 +94,7 @@ The gm/ID curves that the devices were sized from are in `doc/plots/gmid.png` (s
 
 ## Getting started
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3, and the sign-off command `signoff`, which the machine provides. `signoff` judges every row of the specification, and the layouts' DRC and LVS. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT` and OpenROAD's flow scripts under `$FLOW_HOME` (both must be set, and make stops with an error where one is missing), ngspice, Yosys with `read_slang`, Magic, netgen, KLayout, Icarus Verilog, OpenROAD, Python 3 with its venv module, and the sign-off command `signoff`, which the machine provides. `signoff` judges every row of the specification, and the layouts' DRC and LVS. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`.
 
 On a fresh machine, these two commands do all the set-up:
 
@@ -101,11 +103,11 @@ make demo     # wake-up and tone read of the whole front end at tt, with plots i
 make test     # the project's tests and signoff run on every configuration in signoff/
 ```
 
-Both first install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk) and build the sequencer netlist and the two layouts under `build/`. `make demo` runs the tone read and the wake-up side by side, prints the tone gain and the wake-up error, and writes `build/demo/read.png` and `build/demo/wake.png`. `make test` runs `pytest` on `tests/`, then `signoff run` on `signoff/afe.toml`, `signoff/afe_lna.toml` and `signoff/afe_servo_ota.toml`, and prints `signoff/pending`. `.ci/run` installs what it needs and calls `make build` and `make test`.
+Both first install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, gdstk) into an environment of the project's own, `build/venv`, which the Makefile puts first on PATH for its recipes and for every script that `signoff` runs, and build the sequencer netlist and the two layouts under `build/`. `make demo` runs the tone read and the wake-up side by side, prints the tone gain and the wake-up error, and writes `build/demo/read.png` and `build/demo/wake.png`. `make test` runs `pytest` on `tests/`, then `signoff run` on `signoff/afe.toml`, `signoff/afe_lna.toml` and `signoff/afe_servo_ota.toml`, and prints `signoff/pending`. `.ci/run` installs the Debian packages that it calls (make, patch, git, the Python venv module and time), checks the chip tools, and calls `make build` and `make test`.
 
-`make curves` reruns the ac, psrr, noise and wake benches with `signoff sim` and redraws the datasheet's curves, and `make records` runs the model bench at the three corners and writes the model's records to `doc/records/` and `doc/plots/model_records.png`. `python3 tools/sequencer_bench.py` runs the sequencer's testbench and reset test, and `python3 flow/run.py` the sequencer's flow.
+`make curves` reruns the ac, psrr, noise and wake benches with `signoff sim` and redraws the datasheet's curves, and `make records` runs the model bench at the three corners and writes the model's records to `doc/records/` and `doc/plots/model_records.png`. `python3 tools/sequencer_bench.py` runs the sequencer's testbench, the bench that deposits every state of its flops, and the reset test, and `python3 flow/run.py` the sequencer's flow.
 
-`make crossings` runs each block testbench, the chain's `ac` and `startup` benches and one wake-up at the 24 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings.csv` (schematic). `make plots` redraws the layout plots in `doc/plots/`.
+`make crossings` runs each block testbench, the chain's `ac` and `startup` benches and one wake-up at the 24 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings.csv` (schematic). `make plots` redraws the layout plots in `doc/plots/`, and `make gmid-plot` the gm/ID plot. `make powerup` runs the power-up with en tied to a rail that ramps in 100 us at the three corners and writes `doc/records/powerup_ramp_100us.csv`.
 
 While you work, run one bench at one corner with `signoff sim signoff/afe.toml BENCH --corner tt --samples 0`, and a block testbench with `python3 tools/runblock.py bench/blocks/NAME.spice --corner tt`.
 

@@ -1,6 +1,6 @@
 # athmr-afe datasheet
 
-athmr-afe is a power-gated read front end for a 240 Ω magnetoresistive sensor bridge, built from SKY130 transistors to sit beside a microcontroller on its 1.8 V rail. It holds the bridge top at about 0.5 V, amplifies the bridge's differential signal by 34 dB, removes the bridge's DC imbalance with a slow servo loop, and drives an ADC with 5 pF per side. You enable it with one pin and clock it from the microcontroller's 1 MHz clock. About 18.5 us after enable it asserts ready, and from 25 us after enable its output is valid, whatever charge the servo capacitor held while it slept.
+athmr-afe is a power-gated read front end for a 240 Ω magnetoresistive sensor bridge, built from SKY130 transistors to sit beside a microcontroller on its 1.8 V rail. It holds the bridge top at about 0.5 V, amplifies the bridge's differential signal by 34 dB, removes the bridge's DC imbalance with a slow servo loop, and drives an ADC with 5 pF per side. You enable it with one pin and clock it from the microcontroller's 1 MHz clock. About 18.5 to 19.5 us after enable it asserts ready, and from 25 us after enable its output is valid, whatever charge the servo capacitor held while it slept.
 
 The servo's long time constant comes from scaling its OTA's tail current down to about 1 nA, not from a large capacitor. On enable, the servo capacitor is first held at its neutral point, then the loop runs at a high corner to acquire the bridge imbalance, and is stepped down twice to its final corner of a few hundred hertz.
 
@@ -10,7 +10,7 @@ The servo's long time constant comes from scaling its OTA's tail current down to
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V, the rail shared with the microcontroller |
 | vss | supply | ground |
-| en | input | high powers every block and starts the wake-up sequence; low powers down and clears the sequencer |
+| en | input | high powers every block and starts the wake-up sequence; low powers down and clears the sequencer. It enters through a Schmitt receiver (1.09 V rising, 0.59 V falling at tt), so any edge up to a slow ramp is accepted |
 | clk | input | microcontroller clock, 1 MHz, needed from enable until ready; it may stop after ready |
 | brg | output | bridge top, held at 0.49 V; about 2.1 mA into a 240 Ω bridge |
 | inp, inn | input | the bridge's two mid-points |
@@ -29,7 +29,11 @@ The servo's long time constant comes from scaling its OTA's tail current down to
 
 ## Modes and wake-up
 
-The sequencer counts rising clock edges after en rises. Its first two edges synchronise en. en low clears every flop at once, so that a short drop of en, or a clock that stopped during the sequence, always leads to a full sequence at the next enable. After ready the sequencer holds its state and needs no clock.
+The sequencer counts rising clock edges once en and the bias block's bias-good are both high. bias-good rises 0.3 to 0.6 us after en, so the first edge may fall before it, and ready then rises one period later. In the benches, whose first clock edge comes 0.5 us after en, ready rises 18.5 us after en at tt and ff_hot and 19.55 us after en at ss_cold. Its first two edges synchronise the end of the clear. en low, or bias-good low, clears every flop at once, so that a short drop of en, a clock that stopped during the sequence, a power-up with en tied high or a dip of the rail always leads to a full sequence. After ready the sequencer holds its state and needs no clock.
+
+## Power-up and supply dips
+
+You can tie en high, or leave it high while the rail ramps or dips. bias-good is high only while the bias core runs and the rail is above its threshold (1.51 V rising and 1.47 V falling at tt, 1.45 and 1.41 V at ss_cold, 1.57 and 1.53 V at ff_hot, schematic), and every fall lasts at least 1 us, so a dip that just reaches the threshold clears the whole sequencer. The sequence then runs as after an enable, from the moment the rail passes the threshold. The threshold follows the bias core's reference node, and beyond the three corners it moves further (up to 1.616 V at fs, low passives, 85 °C), which is listed as open in `signoff/pending`.
 
 | Phase | Rising clock edges after en | Time after en at 1 MHz | Servo |
 |---|---|---|---|
@@ -134,4 +138,4 @@ The sequencer runs through the kit's stock OpenROAD flow for sky130hd (`flow/run
 
 ## Using the block
 
-Hold en low while the microcontroller sleeps, and keep clk stopped. The front end then draws about 6 nA. To read the bridge, raise en and run the clock until ready is high. Wait 5 us after ready before the first conversion. The clock may stop after ready, and the CPU may run on the same rail. The transistor benches drive en with a 2 ns edge through 100 Ω, but the routed sequencer is timed with a 1.0 ns edge on en, because the slow library limits its input cells to 1.5 ns, so keep the edge on en short. A read of a 1 mV, 100 kHz tone after wake-up gives 34.0 to 34.8 dB of gain at the three corners.
+Hold en low while the microcontroller sleeps, and keep clk stopped. The front end then draws about 6 nA. To read the bridge, raise en and run the clock until ready is high. Wait 5 us after ready before the first conversion. The clock may stop after ready, and the CPU may run on the same rail. en enters through a Schmitt receiver, so its edge may be as slow as you like; the sequencer sees the receiver's own edge of at most 0.26 ns. A read of a 1 mV, 100 kHz tone after wake-up gives 34.0 to 34.8 dB of gain at the three corners.
