@@ -13,8 +13,8 @@ GMID_JOBS ?= 8
 COMMIT = $(or $(shell git describe --always --dirty --exclude '*' 2>/dev/null),$(error git cannot name the commit of this tree))
 export TMPDIR := /tmp
 
-.PHONY: all deps kit flow-home build gmid gmid-plot sequencer layout plots curves records powerup demo test unit \
-  signoff crossings clean
+.PHONY: all deps kit flow-home build gmid gmid-plot sequencer layout plots curves records powerup demo read-plot flow-plot \
+  test unit signoff crossings clean
 
 all: build
 
@@ -99,6 +99,17 @@ curves: build
 	$(PYTHON) tools/curves.py step discharged=$(CURVES)/wake/spec/wake/tt_servo_start_0 \
 	  "opposite rail=$(CURVES)/wake/spec/wake/tt_servo_start_1" --picture doc/plots/slow_step_tt.png \
 	  --title "Step into slow mode at tt, bench/wake.spice, $(SOURCE)"
+	$(PYTHON) tools/plot_wake.py $(CURVES)/wake/spec/wake/tt_servo_start_0/wake.dat doc/plots/wake_tt.png \
+	  --title "Wake-up at tt, servo capacitor discharged, bench/wake.spice, $(SOURCE)"
+	$(PYTHON) tools/plot_wake.py $(CURVES)/wake/spec/wake/tt_servo_start_1/wake.dat doc/plots/wake_tt_opposite_rail.png \
+	  --title "Wake-up at tt, servo capacitor at the opposite rail, bench/wake.spice, $(SOURCE)"
+
+# Tone read of make demo in doc/plots (schematic), and the routed sequencer
+read-plot: demo
+	cp build/demo/read.png doc/plots/read_tt.png
+
+flow-plot: deps kit flow-home
+	$(PYTHON) flow/run.py --plot
 
 # Model records at every corner (gain and phase, noise, offset, SNR), with the model's parameters
 # from the model bench's block simulations
