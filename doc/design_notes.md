@@ -125,6 +125,10 @@ A short false release remains possible where the core starts late: on a 10 us ra
 
 **Enable receiver.** en now enters through `afe_en_rx`, a Schmitt trigger like the clock's followed by a taper of three inverters, which feeds the sequencer and every block's enable. With the enable net's gates and the 150 fF wiring estimate of `afe_core`, `bench/blocks/afe_en_rx.spice` gives thresholds of 1.09 and 0.59 V at tt (0.49 V of hysteresis, 0.44 V at ff_hot and 0.65 V at ss_cold), a 10 to 90% edge of at most 0.26 ns, one output edge for a 1 us pin edge, and under 0.3 nA of static current with en low or high at every corner. The flow now times en and bgood with 0.75 ns, which covers both receivers' edges, and its slack stays positive (setup 5.111 ns, hold 0.174 ns, no violation).
 
+**Power-up and brown-out benches.** `bench/ramp.spice` ramps the rail from 0 V to the corner's supply in 10 us or 1 ms with en tied to it through 100 ohm, and the clock comes from a GPIO stage on the same rail, so its high level follows the rail. `bench/brownout.spice` wakes the front end with en at 1 us and then drops the rail from the corner's supply to 1.0 V in 1 us, holds it for 5 us and raises it in 1 us. Both keep the rail's 1 ohm and 2 nH and leave out the CPU's current pulses, because the microcontroller sits in its own reset through a ramp or a dip. `tools/powerup.py` takes the time at which the rail last rises through 1.62 V, the output error from 25 us after it to the end of the run (the final value is the mean of the last 0.1 ms, as in the wake bench), and the time that ready is above half the rail while the rail lies between 0.6 V and a ceiling. It fails unless ready is high at the end and rose after the rail came back through that ceiling, so a sequencer that a dip did not clear cannot pass. For a ramp the ceiling is 1.45 V. For the dip it is 1.37 V, the lowest rail at which the chain works (the buffer's stack at ss_cold), and ready may stay high there for up to 1 us, one period of the microcontroller's clock, because on a rail that falls by 0.6 V/us bias-good needs about 0.1 us to clear the sequencer (0.12 us at tt, 0.11 us at ss_cold).
+
+The brown-out still fails at ff_hot. The sequence that bias-good starts after the dip ran preset and then only five cycles of fast before it restarted at preset, then eight of fast and five of mid before it restarted again, so ready was still low when the clock stopped. The clock at the sequencer had one clean edge each period, and en and bias-good stayed high through it (both above 1.96 V), so the count itself went wrong, although the first wake-up of the same run and every wake run at ff_hot count correctly. Its cause is not found yet, and both brown-out rows stay in `signoff/pending`.
+
 **Sequencer that recovers from any state.** The sequencer is cleared while en or bgood is low, every flop together, and the clear ends only through the two-flop synchroniser. The count rises by one on each edge to its end value, 17, and holds there. Each phase flop is reloaded from the count on every edge, so none is sticky, and a state that the sequence never passes through (phase flops that disagree with the count, a count past the end, or the synchroniser at 10) loads zero and runs a full sequence, at most 19 edges to the end state. ready is one product of the clear and all eleven flops, so it is high only in the end state and never with preset, fast or mid. The phase timing is unchanged. `tb/afe_sequencer_states_tb.sv` deposits all 2,048 states of the flops with en and bgood high and the clock running, and every one reaches the end state, through a full sequence unless it started on it. The sequencer grew from 35 to 51 cells (417 to 563 MOSFETs).
 
 **Runt clock when ready rises.** On the first power-up and brown-out runs at ff_hot, the sequence that bias-good started ran through preset, fast and mid and then restarted at the step into slow mode, so ready came 18 us late and the output was 253 mV off 25 us after the rail was up. ready carries the pin's 1 pF and rises over about 15 ns, and the clock receiver's NOR took it straight as its hold input. Rising inside the clock's high phase, it pulled the sequencer's clock only half-way down before the state change that it reported made it fall again, a runt that clocked some flops a second time. The old sequencer hid this, because its sticky flops held their values through a second edge. The receiver now buffers hold through two inverters, so the clock is cut with one clean falling edge, and the same 10 us ramp at ff_hot reaches ready at 29.05 us with 0.76 mV of error.
