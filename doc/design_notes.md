@@ -214,6 +214,18 @@ With the model, sequencer and flow benches added, the `.ci/run` pass of commit 7
 
 The two layout configurations took about 2 minutes together. A wake run still takes about 6 minutes of CPU time against the 4 minutes that the plan allowed, and the crossings of `make crossings` were run with the 50 ns marker and Sparse 1.3, before these changes.
 
+**Power-up benches.** The ramp and brown-out benches cost far more than their length suggests, because every clock edge and every marker pulse rings the rail's 2 nH against the chip, and each ringing needs about 150 time points. A 100 us ramp at tt (schematic, with the sequencer and bias-good of this build but before the clock receiver's hold buffer) was timed in several variants, which gave output errors within 0.7 mV of each other:
+
+| Variant of the 100 us ramp at tt | Time points | CPU time |
+|---|---|---|
+| Clock from 0 V, marker from the rail at 1.3 V to 40 us after the ramp | 43,937 | 871 s |
+| Same, without the 2 nH of the rail (not kept, it is part of the board) | 31,356 | 664 s |
+| Same with Gear integration (not kept) | | 1,040 s |
+| Same with the sequencer's clock stopped while it is cleared (not kept) | 40,301 | 852 s |
+| Clock only from 80% of the ramp (a probe of where the time goes) | 33,047 | 889 s |
+
+A charge tolerance of 1e-15 instead of 1e-16 made the wake run at tt assert ready at 22.5 us, so the simulated sequencer still needs 1e-16. The 1 ms ramp at tt, with the clock from 0.6 V and the marker from 1.4 V to 40 us after the rail reaches 1.62 V, had used 55 minutes of CPU time when it was stopped before finishing (outside CI); the CI pass below holds its time at each corner.
+
 ## Wake row, recorded attempts
 
 Attempts 1 to 3 are whole `signoff run` passes on the schematic of the first build. Attempts 4 and 5 are single runs of `bench/wake.spice` on the schematic, composed with the corner's models as `tools/demo.py` does and run outside signoff, with the repaired servo of the DC servo section above. A run with the other sign of the bridge imbalance (imbalance = -0.01) is marked "other sign".
