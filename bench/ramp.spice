@@ -4,9 +4,10 @@
 .param imbalance=0.0108 bridge_noise=1 t_ramp=10u
 
 * The step marker runs while the sequencer can count, from the rail at 1.40 V, below bias-good's falling
-* threshold at every corner, to 40 us after the rail reaches 1.62 V. The clock runs from the rail at
-* 0.6 V, below which neither the GPIO stage nor the receiver can switch, to 5 us after the marker.
-.param t_marker_start={t_ramp*1.40/vdd} t_marker={t_ramp*min(1, 1.62/vdd)+40e-6}
+* threshold at every corner, to 80 us after the rail reaches 1.62 V, which leaves room for a sequence that
+* restarts. The clock runs from the rail at 0.6 V, below which neither the GPIO stage nor the receiver can
+* switch, to 5 us after the marker.
+.param t_marker_start={t_ramp*1.40/vdd} t_marker={t_ramp*min(1, 1.62/vdd)+80e-6}
 .param t_clk={t_ramp*0.6/vdd} clock_cycles={floor((t_marker-t_clk+5e-6)*1e6)}
 
 * Rail shared with the CPU, from 0 V to the corner's supply in t_ramp

@@ -131,7 +131,17 @@ The brown-out still fails at ff_hot. The sequence that bias-good starts after th
 
 **Sequencer that recovers from any state.** The sequencer is cleared while en or bgood is low, every flop together, and the clear ends only through the two-flop synchroniser. The count rises by one on each edge to its end value, 17, and holds there. Each phase flop is reloaded from the count on every edge, so none is sticky, and a state that the sequence never passes through (phase flops that disagree with the count, a count past the end, or the synchroniser at 10) loads zero and runs a full sequence, at most 19 edges to the end state. ready is one product of the clear and all eleven flops, so it is high only in the end state and never with preset, fast or mid. The phase timing is unchanged. `tb/afe_sequencer_states_tb.sv` deposits all 2,048 states of the flops with en and bgood high and the clock running, and every one reaches the end state, through a full sequence unless it started on it. The sequencer grew from 35 to 51 cells (417 to 563 MOSFETs).
 
-**Runt clock when ready rises.** On the first power-up and brown-out runs at ff_hot, the sequence that bias-good started ran through preset, fast and mid and then restarted at the step into slow mode, so ready came 18 us late and the output was 253 mV off 25 us after the rail was up. ready carries the pin's 1 pF and rises over about 15 ns, and the clock receiver's NOR took it straight as its hold input. Rising inside the clock's high phase, it pulled the sequencer's clock only half-way down before the state change that it reported made it fall again, a runt that clocked some flops a second time. The old sequencer hid this, because its sticky flops held their values through a second edge. The receiver now buffers hold through two inverters, so the clock is cut with one clean falling edge, and the same 10 us ramp at ff_hot reaches ready at 29.05 us with 0.76 mV of error.
+**Restarts at the step into slow mode at ff_hot.** The new sequencer restarts at preset whenever a state off the sequence appears, and at ff_hot some runs restarted exactly at the step into slow mode, so ready came 18 us late: the 10 us ramp (253 mV of error 25 us after the rail was up), the sequence after the brown-out, and in some receiver variants the first wake-up. ready carries the pin's 1 pF and rises over about 15 ns, and the clock receiver's output NOR takes it as its hold input. In the failing runs it pulled the sequencer's clock only part-way down inside the high phase before the state change that it reported made it rise again, a runt that clocked some flops a second time. The old sequencer hid this, because its sticky flops held their values through a second edge. Two repairs of the receiver were tried, each on the failing runs and the wake runs, cut at 24 to 80 us:
+
+| Receiver | Wake, ff_hot, opposite rail | Wake, tt and ss_cold | 10 us ramp, ff_hot | Brown-out, ff_hot |
+|---|---|---|---|---|
+| As drawn, NOR on ready | ready at 19.52 us | 19.53 and 20.55 us | restart, ready at 47 us | first wake-up right, restarts after the dip |
+| Two inverters on hold | restart, ready at 38.5 us | 19.53 and 20.55 us | ready at 29.05 us | restarts after the dip |
+| Hold latched while the clock is low, as in a clock-gating cell | ready at 19.52 us | 19.53 and 20.55 us | ready at 29.04 us | restarts in the first wake-up |
+
+No variant passed every run, and the failures move with the receiver's timing. They are not yet explained, and may be the simulator's (ngspice stepped 2.3 ns across the failing event in the buffered variant). The receiver stays as drawn, which passed every wake run that was tried, and the power-up and brown-out rows, which fail at ff_hot, stay in `signoff/pending`.
+
+The 1 ms ramp at ff_hot also misses for another reason. With the buffered receiver it asserted ready at 814 us, while the rail was still at 1.61 V on its way to 1.98 V, and the output was 20.4 mV from its final value 25 us after the rail passed 1.62 V, because the servo in slow mode cannot follow the offset that the rising rail moves (CI run of 7f18f06, stopped before the end). The 1 ms runs at tt and ss_cold did not finish in that run.
 
 Three failures were met on the way. With the count gated by the synchroniser at 11, synthesis built ready from the next-state logic, a path that can pulse at the step into slow mode, where a pulse inside a clock high phase would make a second rising edge in the clock receiver. With the clear among ready's terms, synthesis builds it as a tree that reads each flop once, and the sequencer bench checks that on the netlist of every build (`ready_faults`). With the count gated by the synchroniser's last flop alone, 18 states with the synchroniser at 10 showed fast for one cycle before they restarted, so the count needs the synchroniser at 11. In the testbenches, the power-up case first checked outputs while its inputs were still unknown, and now starts the clock after the supply ramp.
 
