@@ -134,7 +134,7 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - high
      - afe_bias has a bias-good output that clears the sequencer beside en, and the sequencer leaves any state that a clear did not reach, with ready only in its end state.
      - ``powerup_error`` and ``powerup_ready`` (``bench/ramp.spice``, 10 us and 1 ms ramps with en tied to the rail and the clock running, at every corner); ``brownout_error`` and ``brownout_ready``; ``logic_bench`` and ``logic_reset``
-     - covered
+     - covered at tt and ss_cold. At ff_hot the sequence that bias-good starts can restart at the step into slow mode, and the 1 ms ramp asserts ready while the rail still rises; both stay open in ``signoff/pending``
    * - B1
      - A bias-good from the core current alone rises at 0.92 to 1.05 V, so on a 1 ms ramp the whole sequence runs before the chain works, and ready stands over a wrong output for milliseconds.
      - high

@@ -41,7 +41,7 @@ The sequencer starts once en and bgood are both high and runs from the microcont
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The figures come from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone (the run of `make test`), which ended in SIGNOFF PASS on all three configurations. `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
+The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The table below comes from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone (the run of `make test`), which ended in SIGNOFF PASS on all three configurations. That build had neither bias-good, nor the enable receiver, nor the sequencer that recovers from any state. No whole sign-off pass of the present build has completed yet. A pass of a build that differed from it only in the clock receiver's hold input was stopped after about an hour, with the 1 ms ramps unfinished, and the single runs of this build are listed in the power-up table below and in `doc/design_notes.md`. `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
 
 | Row | Limit | Worst figure | Where | Margin | Source | State |
 |---|---|---|---|---|---|---|
@@ -66,6 +66,20 @@ The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wak
 | flow_setup | at least 0 ns | 5.695 ns | slow | 5.695 ns | routed sequencer | met |
 | flow_hold | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | met |
 | flow_route | 0 violations | 0 | | | routed sequencer | met |
+
+The project's own rows for power-up, the brown-out, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in single runs with `signoff sim` (LNA and servo OTA extracted, the other blocks schematic). The 10 us ramps, the brown-outs at tt and ss_cold and the wake runs with the negative imbalance are from the stopped pass of 7f18f06, the ff_hot misses from runs of this build's receiver, and the 100 us ramp from `make powerup` at 4991574.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| powerup_error, 10 us ramp | at most 20 mV | 0.65 mV | 0.42 mV | 253 mV, the sequence restarts at the step into slow mode | open, in `signoff/pending` |
+| powerup_error, 100 us ramp (make target) | at most 20 mV | 1.29 mV | 0.71 mV | 5.39 mV | recorded |
+| powerup_error, 1 ms ramp | at most 20 mV | not finished | not finished | 20.4 mV | open, in `signoff/pending` |
+| powerup_ready, 10 and 100 us ramps | 0 us | 0 us | 0 us | 0 us | met |
+| brownout_error | at most 20 mV | 0.65 mV | 0.36 mV | no ready after the dip | open, in `signoff/pending` |
+| brownout_ready | at most 1 us | 0.02 us | 0.11 us | no ready after the dip | open, in `signoff/pending` |
+| wake_negative, both servo starts | at most 20 mV | | 0.85 and 0.97 mV | 0.82 mV | met |
+| bgood_delay | at most 1 us | 0.42 us | 0.60 us | 0.30 us | met |
+| bgood_delay_mismatch, 10 samples | at most 1 us | 0.40 to 0.45 us | | | met |
 
 The drawn blocks have their own configurations. `signoff/afe_lna.toml` holds the LNA's gain in the front end at 100 kHz to 17.7 to 20.5 dB (19.16 to 19.91 dB, extracted), and `signoff/afe_servo_ota.toml` holds the servo OTA's slow-mode transconductance to 10 to 35 nS (18.4 to 19.1 nS, extracted). Both pass Magic's and KLayout's DRC and netgen's LVS.
 

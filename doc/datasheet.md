@@ -46,7 +46,7 @@ The output is within 20 mV of its final value from 25 us after enable on. The st
 
 ## Results
 
-Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone, whose last line was SIGNOFF PASS.
+The table below is from the sign-off pass of commit 7eaef08, the build before bias-good, the enable receiver and the sequencer that recovers from any state. No whole pass of the present build has completed yet, and its power-up figures are in the README. In that earlier build, every row of the specification held at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone, whose last line was SIGNOFF PASS.
 
 | Row | Limit | Figure (range) | Worst corner | Margin | Source | Run |
 |---|---|---|---|---|---|---|

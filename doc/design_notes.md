@@ -234,7 +234,7 @@ The two layout configurations took about 2 minutes together. A wake run still ta
 | Same with the sequencer's clock stopped while it is cleared (not kept) | 40,301 | 852 s |
 | Clock only from 80% of the ramp (a probe of where the time goes) | 33,047 | 889 s |
 
-A charge tolerance of 1e-15 instead of 1e-16 made the wake run at tt assert ready at 22.5 us, so the simulated sequencer still needs 1e-16. The 1 ms ramp at tt, with the clock from 0.6 V and the marker from 1.4 V to 40 us after the rail reaches 1.62 V, had used 55 minutes of CPU time when it was stopped before finishing (outside CI); the CI pass below holds its time at each corner.
+A charge tolerance of 1e-15 instead of 1e-16 made the wake run at tt assert ready at 22.5 us, so the simulated sequencer still needs 1e-16. The 1 ms ramp at tt, with the clock from 0.6 V and the marker from 1.4 V to 40 us after the rail reaches 1.62 V, had used 55 minutes of CPU time when it was stopped before finishing (outside CI). In the `.ci/run` pass of 7f18f06 in a fresh clone, the three 1 ms runs started first and had used 56 to 57 minutes of CPU time each after an hour, when the pass was stopped, with only the ff_hot run finished. The build, 230 tests and the start of the sign-off took 5 minutes there. A whole pass with the 1 ms ramps therefore takes more than the 45 minutes that it may take, and the time of each bench in a whole pass is not yet recorded.
 
 ## Wake row, recorded attempts
 
