@@ -94,6 +94,8 @@ xq1 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
 xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Bias-good: core current started, rail above its threshold, every fall stretched
+* Its logic devices are minimum width and 0.5 um long, because a 0.15 um pfet_01v8 leaks about 50 nA per um
+* at ff_hot, and these gates sit on the rail while the chip sleeps.
 
 * Core current against a small reference
 * A copy of the PMOS side into a resistor, which holds sense at 0 V whenever the core is off, at any rail. A
