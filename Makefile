@@ -119,13 +119,14 @@ records: build
 	$(PYTHON) model/records.py build/records/spec/model --out doc/records --picture doc/plots/model_records.png \
 	  --source "$(SOURCE)"
 
-# Power-up on a 100 us rail ramp with en tied to the rail, at every corner, written to
-# doc/records/powerup_ramp_100us.csv with the commit that ran it
+# Power-up on rail ramps of 100 us and 1 ms with en tied to the rail, at every corner, written to
+# doc/records/powerup_ramps.csv with the commit that ran it, failures too. The sign-off runs the 10 us
+# ramp; a 1 ms run takes about an hour of CPU time.
 powerup: build
 	rm -rf build/powerup
-	status=0; signoff sim signoff/afe.toml ramp --samples 0 --at t_ramp=1e-4 --out build/powerup || status=$$?; \
-	{ echo "# make powerup: signoff sim signoff/afe.toml ramp --at t_ramp=1e-4, $(SOURCE), exit status $$status"; \
-	  cat build/powerup/spec/values.csv; } > doc/records/powerup_ramp_100us.csv; exit $$status
+	status=0; signoff sim signoff/afe.toml ramp --samples 0 --at t_ramp=1e-4,1e-3 --out build/powerup || status=$$?; \
+	{ echo "# make powerup: signoff sim signoff/afe.toml ramp --at t_ramp=1e-4,1e-3, $(SOURCE), exit status $$status"; \
+	  cat build/powerup/spec/values.csv; } > doc/records/powerup_ramps.csv; exit $$status
 
 # Main job: wake-up and tone read at tt, with plots
 demo: build

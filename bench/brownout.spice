@@ -20,9 +20,12 @@ xenp en_src en_in rail rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xenn en_src en_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ren en_src en 100
 
-* Time-step marker through the first wake-up, beside the one of gpio_rail.inc after the dip
-vstep0 step_marker0 0 pulse(0 1 {t_en} 1n 1n 48n 100n 235)
+* Time-step markers through the first wake-up, beside those of gpio_rail.inc after the dip: 50 ns while
+* the sequencer counts, then 100 ns to 1 us into the dip, where bias-good has cleared the sequencer
+vstep0 step_marker0 0 pulse(0 1 {t_en} 1n 1n 23n 50n {20*(t_clk+20e-6-t_en)*1e6})
 rstep0 step_marker0 0 1meg
+vhold0 hold_marker0 0 pulse(0 1 {t_clk+20e-6} 1n 1n 48n 100n {10*(t_dip+1e-6-t_clk-20e-6)*1e6})
+rhold0 hold_marker0 0 1meg
 
 * Sensor bridge and ADC load
 rb1 brg bp {240*(1-imbalance)} noisy={bridge_noise}

@@ -2,7 +2,7 @@
 .include ../spice/afe_core.spice
 .include board.inc
 .include mcu.inc
-.param imbalance=0.0108 bridge_noise=1 t_en=1u t_clk=1.5u clock_cycles=60 t_marker=24.5u
+.param imbalance=0.0108 bridge_noise=1 t_en=1u t_clk=1.5u clock_cycles=60
 
 * 1 mV, 100 kHz tone in series with the positive bridge arm
 vsig inp bp dc 0 sin(0 1m 100k)

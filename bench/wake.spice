@@ -2,7 +2,7 @@
 .include ../spice/afe_core.spice
 .include board.inc
 .include mcu.inc
-.param imbalance=0.0108 bridge_noise=1 servo_start=0 t_en=1u t_clk=1.5u clock_cycles=60 t_marker=24.5u
+.param imbalance=0.0108 bridge_noise=1 servo_start=0 t_en=1u t_clk=1.5u clock_cycles=60
 
 vsig inp bp dc 0
 xdut vdd 0 clk en inp inn brg outp outn ready afe_core

@@ -133,8 +133,8 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - The rail ramps over 10 us with en tied to it. No flop of the sequencer is cleared, so they come up with ready, preset, fast and mid high at once, the clock receiver stops the clock because ready is high, and the output holds its preset value (+288 mV at tt, 244 mV from its final value) with ready asserted.
      - high
      - afe_bias has a bias-good output that clears the sequencer beside en, and the sequencer leaves any state that a clear did not reach, with ready only in its end state.
-     - ``powerup_error`` and ``powerup_ready`` (``bench/ramp.spice``, 10 us and 1 ms ramps with en tied to the rail and the clock running, at every corner); ``brownout_error`` and ``brownout_ready``; ``logic_bench`` and ``logic_reset``
-     - covered at tt and ss_cold. At ff_hot the sequence that bias-good starts can restart at the step into slow mode, and the 1 ms ramp asserts ready while the rail still rises; both stay open in ``signoff/pending``
+     - ``powerup_error`` and ``powerup_ready`` (``bench/ramp.spice``, a 10 us ramp with en tied to the rail and the clock running, at every corner; 100 us and 1 ms ramps in ``make powerup``); ``brownout_error`` and ``brownout_ready``; ``logic_bench`` and ``logic_reset``
+     - covered for the 10 us ramp and the brown-out at the three corners. The ff_hot restarts were the simulator's flops flipping under long time steps (design notes, "Flops that flipped in the transient"), and the benches now bound the step. ``make powerup`` was not run on this build; the 1 ms ramp at ff_hot asserted ready while the rail still rose (20.4 mV at 7f18f06), which stays open in ``signoff/pending``
    * - B1
      - A bias-good from the core current alone rises at 0.92 to 1.05 V, so on a 1 ms ramp the whole sequence runs before the chain works, and ready stands over a wrong output for milliseconds.
      - high

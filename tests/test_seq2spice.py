@@ -42,3 +42,11 @@ def test_garbled_statement_fails():
 def test_port_tied_to_a_constant_fails():
     with pytest.raises(ValueError, match="buffer or tie"):
         seq2spice.convert(SMALL.replace("assign qn = _0_;", "assign qn = 1'b0;"), KIT, "small")
+
+
+def test_wire_load_on_every_signal_net():
+    text = seq2spice.convert(SMALL, KIT, "small")
+    caps = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("cw_")}
+    # q reaches the inverter's input and the flop's output, qn the inverter's output and the flop's D,
+    # clk and en one flop pin each; the supplies carry none
+    assert caps == {"q": "2f", "qn": "2f", "clk": "1f", "en": "1f"}

@@ -9,6 +9,11 @@ from pathlib import Path
 
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
+# Estimated wire load of a routed net in the sequencer's few rows: about 15 um of met1 and a via per
+# cell pin at about 0.07 fF/um, so 1 fF for each pin on the net. The kit's cell netlists carry no
+# wiring, and without it the flops' fF nodes flipped in the transient at steps across clock edges.
+WIRE_FF_PER_PIN = 1.0
+
 
 def kit_ports(spice_path):
     """Port order of every cell in the kit's SPICE library."""
@@ -77,6 +82,7 @@ def convert(verilog, kit_spice, title):
         del aliases[port]
         aliases[target] = port
     lines = [f"* {title}", f".subckt {name} vdd vss {' '.join(ports)}"]
+    pin_count = {}
     for cell, instance, pins in instances:
         if cell not in library:
             raise ValueError(f"{cell} is not a cell of {kit_spice}")
@@ -85,10 +91,16 @@ def convert(verilog, kit_spice, title):
             if port in POWER:
                 nodes.append(POWER[port])
             elif port in pins:
-                nodes.append(net_name(pins[port], aliases))
+                node = net_name(pins[port], aliases)
+                nodes.append(node)
+                if node not in ("vdd", "vss"):
+                    pin_count[node] = pin_count.get(node, 0) + 1
             else:
                 raise ValueError(f"{instance}: pin {port} of {cell} is not connected")
         lines.append(f"x{net_name(instance, {})} {' '.join(nodes)} {cell}")
+    lines.append(f"* Estimated wire loads, {WIRE_FF_PER_PIN:g} fF for each cell pin on a net")
+    for node in sorted(pin_count):
+        lines.append(f"cw_{node} {node} vss {pin_count[node] * WIRE_FF_PER_PIN:g}f")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

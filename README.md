@@ -67,16 +67,16 @@ The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wak
 | flow_hold | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | met |
 | flow_route | 0 violations | 0 | | | routed sequencer | met |
 
-The project's own rows for power-up, the brown-out, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in single runs with `signoff sim` (LNA and servo OTA extracted, the other blocks schematic). The 10 us ramps, the brown-outs at tt and ss_cold and the wake runs with the negative imbalance are from the stopped pass of 7f18f06, the ff_hot misses from runs of this build's receiver, and the 100 us ramp from `make powerup` at 4991574.
+The project's own rows for power-up, the brown-out, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in single runs with `signoff sim` (LNA and servo OTA extracted, the other blocks schematic). The ff_hot ramp and brown-out are from this build. The 10 us ramps and brown-outs at tt and ss_cold and the wake runs with the negative imbalance are from the stopped pass of 7f18f06, before the step markers of this build. The 100 us ramp is from `make powerup` at 4991574, and the 1 ms ramp from the same stopped pass.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| powerup_error, 10 us ramp | at most 20 mV | 0.65 mV | 0.42 mV | 253 mV, the sequence restarts at the step into slow mode | open, in `signoff/pending` |
-| powerup_error, 100 us ramp (make target) | at most 20 mV | 1.29 mV | 0.71 mV | 5.39 mV | recorded |
-| powerup_error, 1 ms ramp | at most 20 mV | not finished | not finished | 20.4 mV | open, in `signoff/pending` |
-| powerup_ready, 10 and 100 us ramps | 0 us | 0 us | 0 us | 0 us | met |
-| brownout_error | at most 20 mV | 0.65 mV | 0.36 mV | no ready after the dip | open, in `signoff/pending` |
-| brownout_ready | at most 1 us | 0.02 us | 0.11 us | no ready after the dip | open, in `signoff/pending` |
+| powerup_error, 10 us ramp | at most 20 mV | 0.65 mV | 0.42 mV | 0.76 mV | met |
+| powerup_error, 100 us ramp (make powerup) | at most 20 mV | 1.29 mV | 0.71 mV | 5.39 mV | recorded at 4991574, not run on this build |
+| powerup_error, 1 ms ramp (make powerup) | at most 20 mV | never finished | never finished | 20.4 mV | open, in `signoff/pending` |
+| powerup_ready, 10 us ramp | 0 us | 0 us | 0 us | 0 us | met |
+| brownout_error | at most 20 mV | 0.65 mV | 0.36 mV | 0.76 mV | met |
+| brownout_ready | at most 1 us | 0.02 us | 0.11 us | 0 us | met |
 | wake_negative, both servo starts | at most 20 mV | | 0.85 and 0.97 mV | 0.82 mV | met |
 | bgood_delay | at most 1 us | 0.42 us | 0.60 us | 0.30 us | met |
 | bgood_delay_mismatch, 10 samples | at most 1 us | 0.40 to 0.45 us | | | met |
@@ -121,7 +121,7 @@ Both first install the Python packages of `requirements.txt` (numpy, scipy, matp
 
 `make curves` reruns the ac, psrr, noise and wake benches with `signoff sim` and redraws the datasheet's curves, and `make records` runs the model bench at the three corners and writes the model's records to `doc/records/` and `doc/plots/model_records.png`. `python3 tools/sequencer_bench.py` runs the sequencer's testbench, the bench that deposits every state of its flops, and the reset test, and `python3 flow/run.py` the sequencer's flow.
 
-`make crossings` runs each block testbench, the chain's `ac` and `startup` benches and one wake-up at the 24 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings.csv` (schematic). `make plots` redraws the layout plots in `doc/plots/`, and `make gmid-plot` the gm/ID plot. `make powerup` runs the power-up with en tied to a rail that ramps in 100 us at the three corners and writes `doc/records/powerup_ramp_100us.csv`.
+`make crossings` runs each block testbench, the chain's `ac` and `startup` benches and one wake-up at the 24 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings.csv` (schematic). `make plots` redraws the layout plots in `doc/plots/`, and `make gmid-plot` the gm/ID plot. `make powerup` runs the power-up with en tied to a rail that ramps in 100 us and in 1 ms at the three corners and writes `doc/records/powerup_ramps.csv`, failures too; the sign-off runs the 10 us ramp.
 
 While you work, run one bench at one corner with `signoff sim signoff/afe.toml BENCH --corner tt --samples 0`, and a block testbench with `python3 tools/runblock.py bench/blocks/NAME.spice --corner tt`.
 

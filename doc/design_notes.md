@@ -127,11 +127,11 @@ A short false release remains possible where the core starts late: on a 10 us ra
 
 **Power-up and brown-out benches.** `bench/ramp.spice` ramps the rail from 0 V to the corner's supply in 10 us or 1 ms with en tied to it through 100 ohm, and the clock comes from a GPIO stage on the same rail, so its high level follows the rail. `bench/brownout.spice` wakes the front end with en at 1 us and then drops the rail from the corner's supply to 1.0 V in 1 us, holds it for 5 us and raises it in 1 us. Both keep the rail's 1 ohm and 2 nH and leave out the CPU's current pulses, because the microcontroller sits in its own reset through a ramp or a dip. `tools/powerup.py` takes the time at which the rail last rises through 1.62 V, the output error from 25 us after it to the end of the run (the final value is the mean of the last 0.1 ms, as in the wake bench), and the time that ready is above half the rail while the rail lies between 0.6 V and a ceiling. It fails unless ready is high at the end and rose after the rail came back through that ceiling, so a sequencer that a dip did not clear cannot pass. For a ramp the ceiling is 1.45 V. For the dip it is 1.37 V, the lowest rail at which the chain works (the buffer's stack at ss_cold), and ready may stay high there for up to 1 us, one period of the microcontroller's clock, because on a rail that falls by 0.6 V/us bias-good needs about 0.1 us to clear the sequencer (0.12 us at tt, 0.11 us at ss_cold).
 
-The brown-out still fails at ff_hot. The sequence that bias-good starts after the dip ran preset and then only five cycles of fast before it restarted at preset, then eight of fast and five of mid before it restarted again, so ready was still low when the clock stopped. The clock at the sequencer had one clean edge each period, and en and bias-good stayed high through it (both above 1.96 V), so the count itself went wrong, although the first wake-up of the same run and every wake run at ff_hot count correctly. Its cause is not found yet, and both brown-out rows stay in `signoff/pending`.
+The brown-out at ff_hot first failed: the sequence after the dip restarted at its phase changes, so ready never came back. The cause was the simulator's ("Flops that flipped in the transient" below), and the run now meets both rows.
 
 **Sequencer that recovers from any state.** The sequencer is cleared while en or bgood is low, every flop together, and the clear ends only through the two-flop synchroniser. The count rises by one on each edge to its end value, 17, and holds there. Each phase flop is reloaded from the count on every edge, so none is sticky, and a state that the sequence never passes through (phase flops that disagree with the count, a count past the end, or the synchroniser at 10) loads zero and runs a full sequence, at most 19 edges to the end state. ready is one product of the clear and all eleven flops, so it is high only in the end state and never with preset, fast or mid. The phase timing is unchanged. `tb/afe_sequencer_states_tb.sv` deposits all 2,048 states of the flops with en and bgood high and the clock running, and every one reaches the end state, through a full sequence unless it started on it. The sequencer grew from 35 to 51 cells (417 to 563 MOSFETs).
 
-**Restarts at the step into slow mode at ff_hot.** The new sequencer restarts at preset whenever a state off the sequence appears, and at ff_hot some runs restarted exactly at the step into slow mode, so ready came 18 us late: the 10 us ramp (253 mV of error 25 us after the rail was up), the sequence after the brown-out, and in some receiver variants the first wake-up. ready carries the pin's 1 pF and rises over about 15 ns, and the clock receiver's output NOR takes it as its hold input. In the failing runs it pulled the sequencer's clock only part-way down inside the high phase before the state change that it reported made it rise again, a runt that clocked some flops a second time. The old sequencer hid this, because its sticky flops held their values through a second edge. Two repairs of the receiver were tried, each on the failing runs and the wake runs, cut at 24 to 80 us:
+**Flops that flipped in the transient.** The new sequencer restarts at preset whenever a state off the sequence appears, and in some runs it restarted where nothing in the circuit had changed. At ff_hot the 10 us ramp restarted at the step into slow mode (253 mV of error 25 us after the rail was up), and the sequence after the brown-out restarted at its phase changes, so ready never came back. The `.ci/run` pass of 069c9fb then failed the locked wake_mismatch row: sample 10 at tt from the opposite rail read 365 mV. The first reading, a runt clock from the receiver's hold input, did not hold up. Two receiver repairs were tried on the failing runs and the wake runs, cut at 24 to 80 us, and each only moved the failures:
 
 | Receiver | Wake, ff_hot, opposite rail | Wake, tt and ss_cold | 10 us ramp, ff_hot | Brown-out, ff_hot |
 |---|---|---|---|---|
@@ -139,9 +139,20 @@ The brown-out still fails at ff_hot. The sequence that bias-good starts after th
 | Two inverters on hold | restart, ready at 38.5 us | 19.53 and 20.55 us | ready at 29.05 us | restarts after the dip |
 | Hold latched while the clock is low, as in a clock-gating cell | ready at 19.52 us | 19.53 and 20.55 us | ready at 29.04 us | restarts in the first wake-up |
 
-No variant passed every run, and the failures move with the receiver's timing. They are not yet explained, and may be the simulator's (ngspice stepped 2.3 ns across the failing event in the buffered variant). The receiver stays as drawn, which passed every wake run that was tried, and the power-up and brown-out rows, which fail at ff_hot, stay in `signoff/pending`.
+Runs of the failing decks cut at 40 to 80 us, with the flops' inner nodes saved (schematic, LNA and servo OTA extracted), showed the cause. In wake sample 10, ready rose at 19.52 us and the receiver held the sequencer's clock at 0 V. The step marker ended at 24.5 us, and at 29.5 us, within 0.6 ns of a clock edge at the pin, awake_q fell while the sequencer's clock stayed below 2 mV. In the brown-out at ff_hot, count_0's slave latch fell within 0.13 ns of the clock source's breakpoint at 56.5 us, before the pin had moved, and one inner node of that flop was computed at -4.1 V. Neither can happen in the circuit. The flip at 56.5 us came back with every solver setting that was tried:
 
-The 1 ms ramp at ff_hot also misses for another reason. With the buffered receiver it asserted ready at 814 us, while the rail was still at 1.61 V on its way to 1.98 V, and the output was 20.4 mV from its final value 25 us after the rail passed 1.62 V, because the servo in slow mode cannot follow the offset that the rising rail moves (CI run of 7f18f06, stopped before the end). The 1 ms runs at tt and ss_cold did not finish in that run.
+- KLU and Sparse 1.3;
+- trapezoidal and Gear integration;
+- a 1 Tohm shunt on every node, and gmin raised to 1e-11;
+- junction areas on every transistor of the kit's cells, and a charge tolerance of 1e-15 or the default.
+
+Only a bounded step removed it. A 2 ns maximum step took 1,164 s of CPU time for 58 us, and 50 ns step markers took 860 s for 60 us, against about 700 s with the 100 ns markers. So the flips are the simulator's, on the kit cells' nearly floating inner nodes, which carry no junction or wiring capacitance. The receiver variants moved them only because they moved the time steps.
+
+The benches now bound the step for as long as the sequencer's clock runs. The wake, read and power benches carry their 100 ns markers from en to the end of the clock, where they used to stop at 24.5 us. With the longer marker, wake sample 10 held its state to the end of a 62 us run. In the ramp and brown-out benches, where the sequence starts from bias-good, the markers are 50 ns while the sequence counts and 100 ns from there to the end of the clock. 100 ns markers there had failed at ff_hot while the sequencer counted. `tools/seq2spice.py` also puts an estimated wire load on every net of the sequencer, 1 fF for each cell pin on it, which the specification asks of schematics. The wire loads alone did not stop the flips. The receiver stays as drawn.
+
+With these benches (`signoff sim`, schematic, LNA and servo OTA extracted), the 10 us ramp at ff_hot reaches ready at 29.05 us, 20.9 us after the rail passes 1.62 V, and is 0.76 mV off from 25 us after it. The brown-out at ff_hot reaches ready at 65.52 us, 18.9 us after the rail's return, with 0.76 mV of error and ready low within the dip's window. Ten mismatch samples of the wake at tt from the opposite rail, with the power-up benches' markers (50 ns to two cycles past ready, then 100 ns), gave 0.19 to 1.11 mV and ready at 19.525 us in each, sample 10 0.19 mV where it had read 365 mV. Those wake runs took 930 to 1,060 s each with eight runs sharing the machine, 29,500 to 33,400 time points against about 17,000 before, so the wake, read and power benches keep the cheaper 100 ns markers.
+
+The 1 ms ramp at ff_hot missed for another reason. With the buffered receiver it asserted ready at 814 us, while the rail was still at 1.61 V on its way to 1.98 V. The output was 20.4 mV from its final value 25 us after the rail passed 1.62 V, because the servo in slow mode cannot follow the offset that the rising rail moves (CI run of 7f18f06, stopped before the end). A 1 ms run takes about an hour of CPU time, so the 100 us and 1 ms ramps moved to `make powerup`, which writes `doc/records/powerup_ramps.csv`, and the sign-off keeps the 10 us ramp at every corner. `make powerup` was not run on this build, so the 1 ms figure at ff_hot is still the 20.4 mV above. It stays in `signoff/pending`.
 
 Three failures were met on the way. With the count gated by the synchroniser at 11, synthesis built ready from the next-state logic, a path that can pulse at the step into slow mode, where a pulse inside a clock high phase would make a second rising edge in the clock receiver. With the clear among ready's terms, synthesis builds it as a tree that reads each flop once, and the sequencer bench checks that on the netlist of every build (`ready_faults`). With the count gated by the synchroniser's last flop alone, 18 states with the synchroniser at 10 showed fast for one cycle before they restarted, so the count needs the synchroniser at 11. In the testbenches, the power-up case first checked outputs while its inputs were still unknown, and now starts the clock after the supply ramp.
 
