@@ -41,33 +41,33 @@ The sequencer starts once en and bgood are both high and runs from the microcont
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The table below comes from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone (the run of `make test`), which ended in SIGNOFF PASS on all three configurations. That build had neither bias-good, nor the enable receiver, nor the sequencer that recovers from any state. No whole sign-off pass of the present build has completed yet. A pass of a build that differed from it only in the clock receiver's hold input was stopped after about an hour, with the 1 ms ramps unfinished, and the single runs of this build are listed in the power-up table below and in `doc/design_notes.md`. `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
+The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The table below comes from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 4f386b5 in a fresh clone with an empty HOME (the run of `make test`), which ended in SIGNOFF PASS on all three configurations, with `signoff/pending` printed. `afe_lna` and `afe_servo_ota` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
 
 | Row | Limit | Worst figure | Where | Margin | Source | State |
 |---|---|---|---|---|---|---|
 | gain | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76 dB) | tt | 0.74 dB | extracted | met |
 | bandwidth | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | met |
 | highpass | at most 1000 Hz | 657 Hz | ff_hot | 343 Hz | extracted | met |
-| noise | at most 6 nV/√Hz | 5.33 nV/√Hz | tt | 0.67 nV/√Hz | extracted | met |
-| psrr | at least 40 dB | 53.9 dB | ss_cold | 13.9 dB | extracted | met |
-| psrr_mismatch | at least 40 dB | 55.5 dB | tt, 20 samples | 15.5 dB | extracted | met |
-| wake | at most 20 mV | 0.86 mV (0.27 to 0.86 mV) | ff_hot, both servo starts | 19.1 mV | extracted | met |
-| wake_mismatch | at most 20 mV | 1.82 mV (0.28 to 1.82 mV) | tt, 10 samples from each servo start | 18.2 mV | extracted | met |
-| active_current | at most 3.2 mA | 1.99 mA | tt | 1.21 mA | extracted | met |
+| noise | at most 6 nV/√Hz | 5.41 nV/√Hz | tt | 0.59 nV/√Hz | extracted | met |
+| psrr | at least 40 dB | 53.6 dB | ss_cold | 13.6 dB | extracted | met |
+| psrr_mismatch | at least 40 dB | 55.4 dB | tt, 20 samples | 15.4 dB | extracted | met |
+| wake | at most 20 mV | 0.81 mV (0.37 to 0.81 mV) | ff_hot, from the opposite rail | 19.2 mV | extracted | met |
+| wake_mismatch | at most 20 mV | 1.11 mV (0.18 to 1.11 mV) | tt, 10 samples from each servo start | 18.9 mV | extracted | met |
+| active_current | at most 3.2 mA | 2.00 mA | tt | 1.20 mA | extracted | met |
 | sleep_current | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | met |
 | function_tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | met |
 | function | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76 dB) | tt | 0.74 dB | extracted | met |
 | stability | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | met |
-| startup | at most 5 us | 0.51 us | ss_cold | 4.49 us | schematic (afe_bias is not drawn) | met |
+| startup | at most 5 us | 0.52 us | ss_cold | 4.48 us | schematic (afe_bias is not drawn) | met |
 | model_agreement | at most 0.5 dB | 0.011 dB (0.002 to 0.011 dB) | ff_hot | 0.49 dB | model against extracted | met |
-| snr (stretch) | at least 40 dB | 41.4 dB (41.4 to 41.8 dB) | ff_hot | 1.4 dB | model | met |
-| logic_bench | 0 failures | 0 in 44,746 checks | | | RTL | met |
-| logic_reset | 0 unknown outputs | 0 in 73,932 samples | | | RTL and netlist | met |
-| flow_setup | at least 0 ns | 5.695 ns | slow | 5.695 ns | routed sequencer | met |
-| flow_hold | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | met |
+| snr (stretch) | at least 40 dB | 41.3 dB (41.3 to 41.7 dB) | ff_hot | 1.3 dB | model | met |
+| logic_bench | 0 failures | 0, and all 2,048 deposited states reach the end state | | | RTL and netlist | met |
+| logic_reset | 0 unknown outputs | 0 (0 in 55,809 samples of the netlist runs) | | | RTL and netlist | met |
+| flow_setup | at least 0 ns | 5.111 ns | slow | 5.111 ns | routed sequencer | met |
+| flow_hold | at least 0 ns | 0.174 ns | fast | 0.174 ns | routed sequencer | met |
 | flow_route | 0 violations | 0 | | | routed sequencer | met |
 
-The project's own rows for power-up, the brown-out, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in single runs with `signoff sim` (LNA and servo OTA extracted, the other blocks schematic). The ff_hot ramp and brown-out are from this build. The 10 us ramps and brown-outs at tt and ss_cold and the wake runs with the negative imbalance are from the stopped pass of 7f18f06, before the step markers of this build. The 100 us ramp is from `make powerup` at 4991574, and the 1 ms ramp from the same stopped pass.
+The project's own rows for power-up, the brown-out, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in the same pass (LNA and servo OTA extracted, the other blocks schematic). The 100 us ramp is from `make powerup` at 4991574, and the 1 ms ramp from the stopped pass of 7f18f06; `make powerup` was not run on this build.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The project's own rows for power-up, the brown-out, the second imbalance sign an
 | powerup_ready, 10 us ramp | 0 us | 0 us | 0 us | 0 us | met |
 | brownout_error | at most 20 mV | 0.65 mV | 0.36 mV | 0.76 mV | met |
 | brownout_ready | at most 1 us | 0.02 us | 0.11 us | 0 us | met |
-| wake_negative, both servo starts | at most 20 mV | | 0.85 and 0.97 mV | 0.82 mV | met |
+| wake_negative, both servo starts | at most 20 mV | | 0.85 and 0.97 mV | 0.82 and 0.82 mV | met |
 | bgood_delay | at most 1 us | 0.42 us | 0.60 us | 0.30 us | met |
 | bgood_delay_mismatch, 10 samples | at most 1 us | 0.40 to 0.45 us | | | met |
 

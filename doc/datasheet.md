@@ -46,31 +46,31 @@ The output is within 20 mV of its final value from 25 us after enable on. The st
 
 ## Results
 
-The table below is from the sign-off pass of commit 7eaef08, the build before bias-good, the enable receiver and the sequencer that recovers from any state. No whole pass of the present build has completed yet, and its power-up figures are in the README. In that earlier build, every row of the specification held at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 7eaef08 in a fresh clone, whose last line was SIGNOFF PASS.
+Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 4f386b5 in a fresh clone, whose last line was SIGNOFF PASS; the power-up figures are in the README.
 
 | Row | Limit | Figure (range) | Worst corner | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 7eaef08 |
-| Upper -3 dB corner into 5 pF | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | `.ci/run` of 7eaef08 |
-| High-pass corner, slow mode | at most 1000 Hz | 657 Hz (314 to 657) | ff_hot | 343 Hz | extracted | `.ci/run` of 7eaef08 |
-| Input-referred noise at 100 kHz | at most 6 nV/√Hz | 5.33 nV/√Hz | tt | 0.67 nV/√Hz | extracted | `.ci/run` of 7eaef08 |
-| PSRR, 1 kHz to 1 MHz | at least 40 dB | 53.9 dB (53.9 to 57.6) | ss_cold | 13.9 dB | extracted | `.ci/run` of 7eaef08 |
-| PSRR under mismatch | at least 40 dB | 55.5 dB, 20 samples | tt | 15.5 dB | extracted | `.ci/run` of 7eaef08 |
-| Wake-up error from 25 us | at most 20 mV | 0.86 mV (0.27 to 0.86) | ff_hot, opposite rail | 19.1 mV | extracted | `.ci/run` of 7eaef08 |
-| Wake-up error under mismatch | at most 20 mV | 1.82 mV (0.28 to 1.82), 10 samples from each start | tt, opposite rail | 18.2 mV | extracted | `.ci/run` of 7eaef08 |
-| Active current, bridge excluded | at most 3.2 mA | 1.99 mA | tt | 1.21 mA | extracted | `.ci/run` of 7eaef08 |
-| Power-down current, clock stopped | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | `.ci/run` of 7eaef08 |
-| Tone gain after wake-up, tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | `.ci/run` of 7eaef08 |
-| Tone gain after wake-up | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 7eaef08 |
-| Phase margin, worst loop | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | `.ci/run` of 7eaef08 |
-| Bias start-up to 5% | at most 5 us | 0.51 us | ss_cold | 4.49 us | schematic | `.ci/run` of 7eaef08 |
-| Model gain against transistors at 100 kHz | at most 0.5 dB | 0.011 dB (0.002 to 0.011) | ff_hot | 0.49 dB | model and extracted | `.ci/run` of 7eaef08 |
-| In-band SNR, 1 mV tone (stretch) | at least 40 dB | 41.4 dB (41.4 to 41.8) | ff_hot | 1.4 dB | model | `.ci/run` of 7eaef08 |
-| Sequencer testbench failures | 0 | 0 in 44,746 checks | | | RTL | `.ci/run` of 7eaef08 |
-| Unknown sequencer outputs after reset | 0 | 0 in 73,932 samples | | | RTL and netlist | `.ci/run` of 7eaef08 |
-| Setup slack, slow and fast, 5% derate | at least 0 ns | 5.695 ns | slow | 5.695 ns | routed sequencer | `.ci/run` of 7eaef08 |
-| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | fast | 0.156 ns | routed sequencer | `.ci/run` of 7eaef08 |
-| Routing and antenna violations | 0 | 0 | | | routed sequencer | `.ci/run` of 7eaef08 |
+| Gain at 100 kHz | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4f386b5 |
+| Upper -3 dB corner into 5 pF | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | `.ci/run` of 4f386b5 |
+| High-pass corner, slow mode | at most 1000 Hz | 657 Hz (314 to 657) | ff_hot | 343 Hz | extracted | `.ci/run` of 4f386b5 |
+| Input-referred noise at 100 kHz | at most 6 nV/√Hz | 5.41 nV/√Hz | tt | 0.59 nV/√Hz | extracted | `.ci/run` of 4f386b5 |
+| PSRR, 1 kHz to 1 MHz | at least 40 dB | 53.6 dB (53.6 to 57.4) | ss_cold | 13.6 dB | extracted | `.ci/run` of 4f386b5 |
+| PSRR under mismatch | at least 40 dB | 55.4 dB, 20 samples | tt | 15.4 dB | extracted | `.ci/run` of 4f386b5 |
+| Wake-up error from 25 us | at most 20 mV | 0.81 mV (0.37 to 0.81) | ff_hot, opposite rail | 19.2 mV | extracted | `.ci/run` of 4f386b5 |
+| Wake-up error under mismatch | at most 20 mV | 1.11 mV (0.18 to 1.11), 10 samples from each start | tt, opposite rail | 18.9 mV | extracted | `.ci/run` of 4f386b5 |
+| Active current, bridge excluded | at most 3.2 mA | 2.00 mA | tt | 1.20 mA | extracted | `.ci/run` of 4f386b5 |
+| Power-down current, clock stopped | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | `.ci/run` of 4f386b5 |
+| Tone gain after wake-up, tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | `.ci/run` of 4f386b5 |
+| Tone gain after wake-up | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4f386b5 |
+| Phase margin, worst loop | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | `.ci/run` of 4f386b5 |
+| Bias start-up to 5% | at most 5 us | 0.52 us | ss_cold | 4.48 us | schematic | `.ci/run` of 4f386b5 |
+| Model gain against transistors at 100 kHz | at most 0.5 dB | 0.011 dB (0.002 to 0.011) | ff_hot | 0.49 dB | model and extracted | `.ci/run` of 4f386b5 |
+| In-band SNR, 1 mV tone (stretch) | at least 40 dB | 41.3 dB (41.3 to 41.7) | ff_hot | 1.3 dB | model | `.ci/run` of 4f386b5 |
+| Sequencer testbench failures | 0 | 0, and all 2,048 deposited states reach the end state | | | RTL and netlist | `.ci/run` of 4f386b5 |
+| Unknown sequencer outputs after reset | 0 | 0 (0 in 55,809 samples of the netlist runs) | | | RTL and netlist | `.ci/run` of 4f386b5 |
+| Setup slack, slow and fast, 5% derate | at least 0 ns | 5.111 ns | slow | 5.111 ns | routed sequencer | `.ci/run` of 4f386b5 |
+| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.174 ns | fast | 0.174 ns | routed sequencer | `.ci/run` of 4f386b5 |
+| Routing and antenna violations | 0 | 0 | | | routed sequencer | `.ci/run` of 4f386b5 |
 
 The model's gain agrees with the transistors so closely partly by construction: the model bench reads the pair's gm and the LNA's output resistance at the same operating point as the chain, so the comparison checks the split of the chain into its stages, the gain stage's finite loop gain, the buffers and the servo's high-pass at 100 kHz, and not a prediction from device sizes. The model's own figures at the three corners are below, next to the transistors' where the benches read the same figure.
 
