@@ -247,7 +247,7 @@ The two layout configurations took about 2 minutes together. A wake run still ta
 
 A charge tolerance of 1e-15 instead of 1e-16 made the wake run at tt assert ready at 22.5 us, so the simulated sequencer still needs 1e-16. The 1 ms ramp at tt, with the clock from 0.6 V and the marker from 1.4 V to 40 us after the rail reaches 1.62 V, had used 55 minutes of CPU time when it was stopped before finishing (outside CI). In the `.ci/run` pass of 7f18f06 in a fresh clone, the three 1 ms runs started first and had used 56 to 57 minutes of CPU time each after an hour, when the pass was stopped, with only the ff_hot run finished. The build, 230 tests and the start of the sign-off took 5 minutes there. A whole pass with the 1 ms ramps therefore takes more than the 45 minutes that it may take, and the time of each bench in a whole pass is not yet recorded.
 
-**CI time of this build.** The `.ci/run` pass of commit 4f386b5 in a fresh clone with an empty HOME took 89.6 minutes (5,313 s for the tests and the sign-off, of which 5,004 s for the front end's rows), against the 45 minutes that a pass may take. `make demo` shared the machine for its first 15 minutes. Each of the 30 wake runs took 911 to 1,022 s with eight runs in parallel, against 403 to 552 s in the pass of 7eaef08. Most of that comes from the 100 ns marker, which now runs to the end of the clock at 61.5 us instead of 24.5 us, so that the simulated flops hold their state. The ramps took about 880 s and the brown-outs about 1,220 s each. No run, corner or sample was dropped to shorten the pass. Its cost is the step that the simulated kit cells need, and a cheaper bound that still keeps them right is not yet found. A triangular marker with the same period miscounted at tt, and no marker after ready let sample 10 flip.
+**CI time of this build.** The `.ci/run` pass of commit 4f386b5 in a fresh clone with an empty HOME took 89.6 minutes (5,313 s for the tests and the sign-off, of which 5,004 s for the front end's rows), against the 45 minutes that a pass may take. `make demo` shared the machine for its first 15 minutes. Each of the 30 wake runs took 911 to 1,022 s with eight runs in parallel, against 403 to 552 s in the pass of 7eaef08. Most of that comes from the 100 ns marker, which now runs to the end of the clock at 61.5 us instead of 24.5 us, so that the simulated flops hold their state. The 10 us ramps took 942 to 949 s, the brown-outs 1,240 to 1,304 s, the reads 853 to 873 s and the power run 677 s. No run, corner or sample was dropped to shorten the pass. Its cost is the step that the simulated kit cells need, and a cheaper bound that still keeps them right is not yet found. A triangular marker with the same period miscounted at tt, and no marker after ready let sample 10 flip.
 
 ## Wake row, recorded attempts
 
