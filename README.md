@@ -67,12 +67,12 @@ The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wak
 | flow_hold | at least 0 ns | 0.174 ns | fast | 0.174 ns | routed sequencer | met |
 | flow_route | 0 violations | 0 | | | routed sequencer | met |
 
-The project's own rows for power-up, the brown-out, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in the same pass (LNA and servo OTA extracted, the other blocks schematic). The 100 us ramp is from `make powerup` at 4991574, and the 1 ms ramp from the stopped pass of 7f18f06; `make powerup` was not run on this build.
+The project's own rows for power-up, the brown-out, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in the same pass (LNA and servo OTA extracted, the other blocks schematic). The 100 us ramp is from a `signoff sim` of the ramp bench on this build, and the 1 ms ramp from the stopped pass of 7f18f06; `make powerup` was not run on this build.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | powerup_error, 10 us ramp | at most 20 mV | 0.65 mV | 0.42 mV | 0.76 mV | met |
-| powerup_error, 100 us ramp (make powerup) | at most 20 mV | 1.29 mV | 0.71 mV | 5.39 mV | recorded at 4991574, not run on this build |
+| powerup_error, 100 us ramp | at most 20 mV | 1.29 mV | 0.73 mV | 5.39 mV | met in `signoff sim signoff/afe.toml ramp --at t_ramp=1e-4` on this build, ready never early; `make powerup` not run |
 | powerup_error, 1 ms ramp (make powerup) | at most 20 mV | never finished | never finished | 20.4 mV | open, in `signoff/pending` |
 | powerup_ready, 10 us ramp | 0 us | 0 us | 0 us | 0 us | met |
 | brownout_error | at most 20 mV | 0.65 mV | 0.36 mV | 0.76 mV | met |
