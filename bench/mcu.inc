@@ -14,8 +14,8 @@ ren en_src en 100
 vstep step_marker 0 pulse(0 1 {t_en} 1n 1n 48n 100n {10*(t_clk+clock_cycles*1e-6-t_en)*1e6})
 rstep step_marker 0 1meg
 
-* CPU draws 2 mA on every clock edge from the shared rail
-icpu vdd 0 pulse(0 2m {t_clk} 2n 2n 20n 0.5u {2*clock_cycles})
+* CPU draws 2 mA on every edge of its own clock from the shared rail, for cpu_cycles whatever the pin's clock does
+icpu vdd 0 pulse(0 2m {t_clk} 2n 2n 20n 0.5u {2*cpu_cycles})
 
 * Pin load of ready
 cready ready 0 1p

@@ -2,7 +2,7 @@
 .include ../spice/afe_core.spice
 .include board.inc
 .include mcu.inc
-.param imbalance=0.0108 bridge_noise=1 t_en=20u t_clk=20.5u clock_cycles=40
+.param imbalance=0.0108 bridge_noise=1 t_en=20u t_clk=20.5u clock_cycles=40 cpu_cycles=40
 
 * Pin currents: the chip's supply, and the bridge current to subtract
 vpin vdd vdd_chip 0

@@ -2,7 +2,11 @@
 .include ../spice/afe_core.spice
 .include board.inc
 .include mcu.inc
-.param imbalance=0.0108 bridge_noise=1 servo_start=0 t_en=1u t_clk=1.5u clock_cycles=60
+.param imbalance=0.0108 bridge_noise=1 servo_start=0 t_en=1u t_clk=1.5u cpu_cycles=60
+
+* Stop the pin's clock four cycles after ready, which rises on its 19th edge, as a microcontroller that
+* polls ready would, so that no pin edge reaches the chip while the servo's error is judged
+.param clock_cycles=23
 
 vsig inp bp dc 0
 xdut vdd 0 clk en inp inn brg outp outn ready afe_core
@@ -17,10 +21,11 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .option klu
 .tran 20n 3m 0 5u
 .control
-save outp outn ready vdd xdut.xanalog.vc
+save outp outn ready vdd clk xdut.xanalog.vc
 run
 wrdata wake.dat v(outp) v(outn)
 wrdata servo.dat v(xdut.xanalog.vc)
+wrdata pins.dat v(clk) v(ready)
 
 * Ready threshold at half the supply, which follows the corner
 let half = v(vdd)[0]/2
