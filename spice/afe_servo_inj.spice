@@ -39,12 +39,16 @@ xcf6 vf vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * Filter bypass until ready
 xsf vref settle vf vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Servo capacitor Cs, 10 pF
-xcs1 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcs2 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcs3 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcs4 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcs5 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcs6 vc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* Servo capacitor Cs, 10 pF, from vc to the filtered reference
+* vref_srv rises by about 4% as the rail goes from 1.62 to 1.98 V. With Cs to vss the slow servo had to
+* follow all of that on vc, and a rail still rising after ready left 19 mV at the output (ff_hot). With Cs
+* to vf it holds vc - vf, so vc rides on the reference and only the rail's share of the bridge signal is
+* left to follow. The bottom plate goes on vf, which already carries the filter's 10 pF.
+xcs1 vc vf sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcs2 vc vf sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcs3 vc vf sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcs4 vc vf sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcs5 vc vf sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcs6 vc vf sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 .ends afe_servo_inj
