@@ -4,9 +4,10 @@
 .include mcu.inc
 .param imbalance=0.0108 bridge_noise=1 servo_start=0 t_en=1u t_clk=1.5u cpu_cycles=60
 
-* Stop the pin's clock four cycles after ready, which rises on its 19th edge, as a microcontroller that
-* polls ready would, so that no pin edge reaches the chip while the servo's error is judged
-.param clock_cycles=23
+* Stop the pin's clock four cycles after ready, as a microcontroller that polls ready would, so that no
+* pin edge reaches the chip while the servo's error is judged. ready rises on the 19th edge, or on the 20th
+* where bias-good comes after the first edge (ss_cold), so the clock stops after the 24th, at 25 us.
+.param clock_cycles=24
 
 vsig inp bp dc 0
 xdut vdd 0 clk en inp inn brg outp outn ready afe_core
