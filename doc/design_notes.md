@@ -156,6 +156,62 @@ The 1 ms ramp at ff_hot missed for another reason. With the buffered receiver it
 
 Three failures were met on the way. With the count gated by the synchroniser at 11, synthesis built ready from the next-state logic, a path that can pulse at the step into slow mode, where a pulse inside a clock high phase would make a second rising edge in the clock receiver. With the clear among ready's terms, synthesis builds it as a tree that reads each flop once, and the sequencer bench checks that on the netlist of every build (`ready_faults`). With the count gated by the synchroniser's last flop alone, 18 states with the synchroniser at 10 showed fast for one cycle before they restarted, so the count needs the synchroniser at 11. In the testbenches, the power-up case first checked outputs while its inputs were still unknown, and now starts the clock after the supply ramp.
 
+**Servo capacitor referred to the reference.** The cause of the 1 ms miss was found with `bench/blocks/afe_analog_rail.spice`, which sweeps the rail of afe_analog in its slow state from 1.62 to 1.98 V (schematic, `python3 tools/runblock.py bench/blocks/afe_analog_rail.spice --corner ff_hot`, and the same at tt and ss_cold). afe_bias's references rise with the rail, vref_srv by 15.3 mV and the bridge top by 19.0 mV at ff_hot (about 4% each), and the servo's balance point on vc rises by 25.6 mV. The servo capacitor held vc against vss, so the slow servo, with its time constant of about 0.26 ms at ff_hot, saw all of that as a new offset. With vc held, the output moves by 33.6 mV over the sweep at ff_hot, 38.4 mV at tt and 40.7 mV at ss_cold. Most of it comes from the injection pair, whose input vf follows vref_srv while vc stays put. In variants of that deck, which were not kept, holding vref_srv as well cut the drift to 4.9 mV, and holding vcm1 and vcm2 besides changed it by under 0.1 mV, so the LNA's common mode plays no part. The servo capacitor now sits between vc and vf in `afe_servo_inj`, so it holds vc - vf and vc rides on the reference. The balance of vc - vref_srv moves by only 10.3 mV, and with it held the output moves by 12.3, 12.6 and 12.2 mV at ff_hot, tt and ss_cold. What is left is mostly the bridge signal, which grows with the bridge top.
+
+A transient probe showed the same (LNA and servo OTA extracted, ff_hot). It is a copy of the ramp bench, not kept in the repository, whose rail rises to 1.62 V in 10 us, stays there through the wake-up (ready at 27.73 us) and rises to 1.98 V over 200 us from 40 us. It was composed with the netlists of a `signoff sim` run folder and run alone in ngspice. The output, as its distance from the final value:
+
+| Time | Rail | Servo capacitor to vss | Servo capacitor to vf |
+|---|---|---|---|
+| 40 us | 1.62 V | 1.82 mV | 2.00 mV |
+| 120 us | 1.76 V | 10.66 mV | 4.33 mV |
+| 240 us, end of the rise | 1.98 V | 19.10 mV | 5.53 mV |
+| 400 us | 1.98 V | 10.37 mV | 3.04 mV |
+| Error from 35 us (`tools/powerup.py`) | | 19.20 mV | 5.59 mV |
+
+With the new capacitor the 1 ms ramp at ff_hot (`signoff sim signoff/afe.toml ramp --corner ff_hot --samples 0 --at t_ramp=1e-3`, LNA and servo OTA extracted) asserts ready at 814.06 us with the rail at 1.61 V, as before, and its output is 5.99 mV from its final value from 25 us after the rail passes 1.62 V (at 818.18 us), the worst point being at the end of the ramp. ready is never high below 1.45 V. That meets the 20 mV limit with 14.0 mV of margin. The run took 3,383 s of CPU time and 132,461 time points. In the same way, the 100 us ramp at ff_hot gives 1.06 mV against 5.39 mV before (ready at 98.32 us, 16.5 us after the rail passes 1.62 V, 750 s of CPU time, `--at t_ramp=1e-4`).
+
+The change also moves other rows (`signoff sim signoff/afe.toml ac noise psrr --samples 0 -j 1`, `signoff sim signoff/afe.toml psrr --corner tt -j 1` and `signoff sim signoff/afe.toml loops --samples 0 -j 1`, LNA and servo OTA extracted). The rail no longer reaches the output through vref_srv, so the worst PSRR rises from 53.6 to 62.9 dB (ss_cold) and the worst of the 20 mismatch samples from 55.4 to 64.7 dB. The high-pass corner is 655 Hz at ff_hot against 657 Hz, the noise 5.35 against 5.41 nV/√Hz, and the gain is unchanged (34.04 to 34.76 dB). The earlier figures are from the `.ci/run` pass of 4f386b5. The servo loop has less margin in fast mode, because vf, the capacitor's other plate, is held only by the filter capacitor and the reference's source resistance there:
+
+| Servo loop | Capacitor to vss | Capacitor to vf |
+|---|---|---|
+| Slow mode | 88.5 to 88.8°, 318 to 670 Hz | 90.9 to 91.5°, 332 to 714 Hz |
+| Fast mode | 85.1 to 86.5°, 158 to 320 kHz | 67.5 to 73.5°, 250 to 491 kHz |
+| Mid mode | 87.7 to 88.6°, 27 to 65 kHz | 91.2 to 92.5°, 31 to 84 kHz |
+
+The stability row stays at 54.45° (the LNA's CMFB at tt).
+
+Wake runs with the new capacitor (`signoff sim signoff/afe.toml wake --corner CORNER --samples 0 --at servo_start=S --at imbalance=I`, LNA and servo OTA extracted, each alone on a core). The last two ran before the clock was lengthened to 24 cycles, so at ss_cold their clock stopped three cycles after ready:
+
+| Corner, servo start, imbalance | ready | Error | Time points | CPU time |
+|---|---|---|---|---|
+| tt, opposite rail, +1.08% | 19.525 us | 0.546 mV | 19,047 | 501 s |
+| tt, discharged, +1.08% | 19.525 us | 0.547 mV | 19,090 | 440 s |
+| ss_cold, opposite rail, +1.08% | 20.551 us | 0.436 mV | 18,344 | 412 s |
+| ss_cold, discharged, +1.08% | 20.551 us, then a restart | 59.3 mV | 18,782 | 452 s |
+| ff_hot, opposite rail, +1.08% | 19.518 us | 0.517 mV | 17,751 | 505 s |
+| ss_cold, opposite rail, -1.08% | 20.551 us | 1.632 mV | 18,078 | 423 s |
+| ff_hot, discharged, -1.08% | 19.518 us | 0.805 mV | 17,770 | 468 s |
+
+In the `.ci/run` pass of 4f386b5, with the capacitor to vss, the wake row read 0.37 to 0.81 mV and wake_negative 0.85 and 0.97 mV at ss_cold and 0.82 mV at ff_hot. The error at ss_cold with the negative imbalance grows from 1.05 to 1.63 mV while the CPU's pulses run (26 to 60 us) and then decays with the slow time constant. The brown-out at tt (`signoff sim signoff/afe.toml brownout --corner tt --samples 0`) gives 0.483 mV against 0.65 mV, with ready high for 0.016 us below 1.37 V, 36,413 time points and 728 s of CPU time.
+
+One wake run flipped with the new capacitor. At ss_cold from the discharged start (`signoff sim signoff/afe.toml wake --corner ss_cold --samples 0 --at servo_start=0 --at imbalance=0.0108`), ready rose at 20.551 us and fell 4 ns later. The clock receiver had held the sequencer's clock low at 20.553 us, 2 ns later slow_q and count_0 fell with no rising clock edge, ready fell, the receiver passed the pin's high clock on as a second edge, and the sequence restarted at preset. The run read 59.3 mV and fails the wake row. The same deck cut at 30 us with the flops saved (run by hand from the run folder, not kept) gave the same flip, while the same cut run with the servo capacitor to vss, and with the capacitor to vf and a 5 ns step bound from 20.45 to 20.75 us, kept ready high with no flop changing. The logic and the sequencer's netlist are the same in all of them, so this is another of the simulator's flips described under "Flops that flipped in the transient", which the change in the analog circuit moved onto this run through the time steps. It stays open until the sequencer is simulated as extracted. The wake bench's markers were not changed here.
+
+**Clear from en alone, a recorded case.** `tests/faults/sequencer_clear_en_only.patch` makes the sequencer's clear come from en alone, as before bias-good existed (case H1 of the design review). It was applied to a copy of the tree at 2fd28fe, built there with `make build`, and run on the ramp and brown-out benches (`signoff sim signoff/afe.toml ramp --corner tt --samples 0`, the same with `--at t_ramp=1e-4`, and `signoff sim signoff/afe.toml brownout --corner tt --samples 0`, LNA and servo OTA extracted, servo capacitor still to vss). The runs without the patch are from the same copy, or from the figures of the `.ci/run` pass of 4f386b5 and the `signoff sim` of the 100 us ramp on that build:
+
+| Bench at tt | Clear from en and bgood | Clear from en alone |
+|---|---|---|
+| 10 us ramp, ready | 27.36 us | 21.34 us |
+| 10 us ramp, error | 0.650 mV | 0.457 mV |
+| 10 us ramp, ready high below 1.45 V | 0 us | 0 us |
+| 10 us ramp, time points and CPU time | 28,032, 609 s | 27,798, 576 s |
+| 100 us ramp, ready | once the rail is above 1.45 V | 53.49 us with the rail at 0.96 V, and never again after the rail passes 1.45 V |
+| 100 us ramp, ready high below 1.45 V | 0 us | 27.1 us |
+| 100 us ramp, error, final value | 1.29 mV | 615 mV, final value 257 mV |
+| Brown-out, ready high below 1.37 V | 0.02 us | 5.92 us, and no new sequence after the dip |
+| Brown-out, error | 0.65 mV | 7.12 mV |
+
+The 10 us ramp does not catch the case at tt. The clock starts with the rail at 0.6 V, and with the patch the sequence runs from its first edge at 3.33 us, so preset and fast run while the rail still rises. The rail is at 1.8 V from 10 us, before mid starts at 11.3 us, so mid acquires the offset on a full rail and the output ends right. The 100 us ramp catches it, because there the whole sequence runs below 1 V (case B1 of the design review), and so does the brown-out, because en stays high through the dip and nothing clears the sequencer. `tools/powerup.py` fails both runs, since ready does not rise after the rail comes back through its ceiling, so their other figures above were read with the script's own functions. The patch is not a `[[fault]]` of the sign-off: a fault reruns its row at every corner, and each ramp or brown-out run takes 10 to 13 minutes of CPU time. It stays in `tests/faults/` as a recorded case, and its runs above are its record.
+
 ## Sequencer verification and flow
 
 **Unknown outputs of the RTL after power-up.** The RTL clears its flops on the falling edge of en, as asynchronous resets are written. An Icarus run that holds en low from time zero with the clock stopped has no such edge, so the RTL's outputs stayed unknown for good, even after en rose. The netlist's flop models clear on the level, as the silicon does. Both testbenches therefore start with en unknown for a 100 to 200 ns supply ramp and then drive it low, which is how a microcontroller's pin comes up. The reset test then reads no unknown output on the RTL or the netlist, with the clock stopped low, stopped high or running.
@@ -248,6 +304,16 @@ The two layout configurations took about 2 minutes together. A wake run still ta
 A charge tolerance of 1e-15 instead of 1e-16 made the wake run at tt assert ready at 22.5 us, so the simulated sequencer still needs 1e-16. The 1 ms ramp at tt, with the clock from 0.6 V and the marker from 1.4 V to 40 us after the rail reaches 1.62 V, had used 55 minutes of CPU time when it was stopped before finishing (outside CI). In the `.ci/run` pass of 7f18f06 in a fresh clone, the three 1 ms runs started first and had used 56 to 57 minutes of CPU time each after an hour, when the pass was stopped, with only the ff_hot run finished. The build, 230 tests and the start of the sign-off took 5 minutes there. A whole pass with the 1 ms ramps therefore takes more than the 45 minutes that it may take, and the time of each bench in a whole pass is not yet recorded.
 
 **CI time of this build.** The `.ci/run` pass of commit 4f386b5 in a fresh clone with an empty HOME took 89.6 minutes (5,313 s for the tests and the sign-off, of which 5,004 s for the front end's rows), against the 45 minutes that a pass may take. `make demo` shared the machine for its first 15 minutes. Each of the 30 wake runs took 911 to 1,022 s with eight runs in parallel, against 403 to 552 s in the pass of 7eaef08. Most of that comes from the 100 ns marker, which now runs to the end of the clock at 61.5 us instead of 24.5 us, so that the simulated flops hold their state. The 10 us ramps took 942 to 949 s, the brown-outs 1,240 to 1,304 s, the reads 853 to 873 s and the power run 677 s. No run, corner or sample was dropped to shorten the pass. Its cost is the step that the simulated kit cells need, and a cheaper bound that still keeps them right is not yet found. A triangular marker with the same period miscounted at tt, and no marker after ready let sample 10 flip.
+
+**Clock of the wake bench.** The wake bench stops the pin's clock four cycles after ready, as a microcontroller that polls ready would, so that no pin edge reaches the chip while the error is judged from 26 us on. ready rises on the 19th clock edge (19.5 us), or on the 20th at ss_cold, where bias-good comes 0.6 us after en and misses the first edge, so the clock runs 24 cycles and stops at 25 us. The step marker follows the clock and ends at 25.5 us. The CPU's 2 mA pulses have a count of their own in `bench/mcu.inc` and still run to 61.5 us. The read bench keeps its clock to the end of its 100 us run, so a clock left running after ready stays covered at every corner, and the power bench keeps its 40 cycles. One wake run at tt from the opposite rail, one ngspice run a core (`signoff sim signoff/afe.toml wake --corner tt --samples 0 --at servo_start=1 --at imbalance=0.0108`, LNA and servo OTA extracted; the imbalance is given so that the wake_negative row does not add a second run at tt):
+
+| Wake bench | Time points | CPU time | ready | Error |
+|---|---|---|---|---|
+| Clock and marker to 61.5 us, as before | 27,937 | 640 s | 19.525 us | 0.730 mV |
+| Clock stopped after 23 cycles, marker to 24.5 us | 18,696 | about 439 s | 19.525 us | 0.730 mV |
+| Clock stopped after 24 cycles, marker to 25.5 us, servo capacitor to vf | 19,047 | 501 s | 19.525 us | 0.546 mV |
+
+The CPU time of the second run is its wall time, since ngspice's process time was not captured, and the first run's wall and CPU times agreed within 2 s. On the pins of the second run the clock has four rising edges after ready, the last at 23.50 us, and is low from 24.0 us, while ready stays high to the end. The output stays within 0.73 mV of its final value from 20 us on. The read run at tt with its clock to 100 us took 920 s of CPU time and 40,603 time points, and gave 34.759 dB (function_tt, `signoff sim signoff/afe.toml read --corner tt --samples 0`).
 
 ## Wake row, recorded attempts
 
