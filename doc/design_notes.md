@@ -192,7 +192,7 @@ Wake runs with the new capacitor (`signoff sim signoff/afe.toml wake --corner CO
 | ss_cold, opposite rail, -1.08% | 20.551 us | 1.632 mV | 18,078 | 423 s |
 | ff_hot, discharged, -1.08% | 19.518 us | 0.805 mV | 17,770 | 468 s |
 
-In the `.ci/run` pass of 4f386b5, with the capacitor to vss, the wake row read 0.37 to 0.81 mV and wake_negative 0.85 and 0.97 mV at ss_cold and 0.82 mV at ff_hot. The error at ss_cold with the negative imbalance grows from 1.05 to 1.63 mV while the CPU's pulses run (26 to 60 us) and then decays with the slow time constant. The brown-out at tt (`signoff sim signoff/afe.toml brownout --corner tt --samples 0`) gives 0.483 mV against 0.65 mV, with ready high for 0.016 us below 1.37 V, 36,413 time points and 728 s of CPU time.
+In the `.ci/run` pass of 4f386b5, with the capacitor to vss, the wake row read 0.37 to 0.81 mV and wake_negative 0.85 and 0.97 mV at ss_cold and 0.82 mV at ff_hot. The error at ss_cold with the negative imbalance grows from 1.05 to 1.63 mV while the CPU's pulses run (26 to 60 us) and then decays with the slow time constant. The brown-out at tt (`signoff sim signoff/afe.toml brownout --corner tt --samples 0`) gives 0.483 mV against 0.65 mV, with ready high for 0.016 us below 1.37 V, 36,413 time points and 728 s of CPU time. The 10 us ramp (`signoff sim signoff/afe.toml ramp --corner tt --samples 0`, and the same at ff_hot) gives 0.484 and 0.478 mV against 0.65 and 0.76 mV, with ready never early, in 537 and 541 s of CPU time.
 
 One wake run flipped with the new capacitor. At ss_cold from the discharged start (`signoff sim signoff/afe.toml wake --corner ss_cold --samples 0 --at servo_start=0 --at imbalance=0.0108`), ready rose at 20.551 us and fell 4 ns later. The clock receiver had held the sequencer's clock low at 20.553 us, 2 ns later slow_q and count_0 fell with no rising clock edge, ready fell, the receiver passed the pin's high clock on as a second edge, and the sequence restarted at preset. The run read 59.3 mV and fails the wake row. The same deck cut at 30 us with the flops saved (run by hand from the run folder, not kept) gave the same flip, while the same cut run with the servo capacitor to vss, and with the capacitor to vf and a 5 ns step bound from 20.45 to 20.75 us, kept ready high with no flop changing. The logic and the sequencer's netlist are the same in all of them, so this is another of the simulator's flips described under "Flops that flipped in the transient", which the change in the analog circuit moved onto this run through the time steps. It stays open until the sequencer is simulated as extracted. The wake bench's markers were not changed here.
 
