@@ -7,18 +7,16 @@ HOST_PYTHON ?= python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-SC_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY = $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 GMID_JOBS ?= 8
 COMMIT = $(or $(shell git describe --always --dirty --exclude '*' 2>/dev/null),$(error git cannot name the commit of this tree))
 export TMPDIR := /tmp
 
-.PHONY: all deps kit flow-home build gmid gmid-plot sequencer layout plots curves records powerup demo read-plot flow-plot \
+.PHONY: all deps kit flow-home build gmid gmid-plot sequencer extracted layout plots curves records powerup demo read-plot flow-plot \
   test unit signoff crossings clean
 
 all: build
 
-build: deps gmid sequencer layout
+build: deps gmid sequencer layout extracted
 
 # Python packages of requirements.txt in the environment under build/, made again for each change of the list
 deps: $(VENV)/.deps
@@ -51,20 +49,32 @@ gmid-plot: doc/plots/gmid.png
 doc/plots/gmid.png: build/gmid/.done
 	$(PYTHON) tools/gmid.py --out build/gmid --plot-only --plot $@ --source "tables at $$(cat build/gmid/.done)"
 
-# Sequencer as sky130_fd_sc_hd transistors
-sequencer: build/seq/afe_sequencer.spice
+# Sequencer routed by the flow on two cores: its netlist with tap and fill cells, its GDS with every port
+# labelled on metal, and its transistors as kit cells for LVS and the chip's simulations
+SEQ = build/seq
+SEQ_PORTS = clk en bgood preset fast mid settle ready
 
-build/seq/afe_sequencer.v: rtl/afe_sequencer.sv Makefile | kit
-	mkdir -p build/seq
-	yosys -q -l build/seq/synth.log -p "read_slang rtl/afe_sequencer.sv; synth -flatten -top afe_sequencer; \
-	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; \
-	  opt_clean; stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
+sequencer: $(SEQ)/afe_sequencer.spice $(SEQ)/afe_sequencer.gds
 
-build/seq/afe_sequencer.spice: build/seq/afe_sequencer.v tools/seq2spice.py | deps kit
-	$(PYTHON) tools/seq2spice.py $< $@
+$(SEQ)/.flow: rtl/afe_sequencer.sv flow/config.mk flow/afe_sequencer.sdc flow/run.py | deps kit flow-home
+	rm -f $@
+	$(PYTHON) flow/run.py --work $(CURDIR)/$(SEQ)/flow --export $(SEQ)
+	echo "$(COMMIT)" > $@
+
+$(SEQ)/afe_sequencer.gds: $(SEQ)/.flow flow/label_gds.py
+	$(PYTHON) flow/label_gds.py $(SEQ)/afe_sequencer_routed.gds $@ --ports "vdd vss $(SEQ_PORTS)"
+
+$(SEQ)/afe_sequencer.spice: $(SEQ)/.flow tools/seq2spice.py | kit
+	$(PYTHON) tools/seq2spice.py $(SEQ)/afe_sequencer.v $@ --ports "$(SEQ_PORTS)"
+
+# Sequencer as extracted from its routed layout, capacitance only, for the decks that run outside signoff
+extracted: build/extracted/afe_sequencer.spice
+
+build/extracted/afe_sequencer.spice: $(SEQ)/afe_sequencer.gds $(SEQ)/afe_sequencer.spice signoff/afe_sequencer.toml
+	signoff extract signoff/afe_sequencer.toml afe_sequencer
 
 # Drawn blocks, and the layout plots in doc/plots
-layout: build/layout/afe_lna.gds build/layout/afe_servo_ota.gds
+layout: build/layout/afe_lna.gds build/layout/afe_servo_ota.gds $(SEQ)/afe_sequencer.gds
 
 build/layout/afe_lna.gds: layout/afe_lna.py layout/sky130.py | deps
 	$(PYTHON) layout/afe_lna.py $@
@@ -134,7 +144,7 @@ demo: build
 
 # Crossed corners of process, supply, temperature and passives, written to doc/crossings.csv
 # (CROSSINGS_ARGS="--skip-wake" leaves out the 24 wake runs, "--jobs 8" uses more cores)
-crossings: deps kit sequencer
+crossings: deps kit extracted
 	$(PYTHON) tools/crossings.py $(CROSSINGS_ARGS)
 
 # Project tests, then the whole sign-off

@@ -47,6 +47,12 @@ drt::check_drc -output_file $::env(DRC_REPORT)
 puts "== done"
 """
 
+# Routed netlist with the tap and fill cells, which the flow's own 6_final.v leaves out
+EXPORT_TCL = """\
+read_db $::env(FINAL_ODB)
+write_verilog $::env(EXPORT_VERILOG)
+"""
+
 # Endpoint, required, actual and slack of one row of report_checks -format end
 ROW = re.compile(r"^\S.*?\s(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+\((MET|VIOLATED)\)\s*$")
 
@@ -175,13 +181,37 @@ def check_tools(environment):
         raise FlowError("FLOW_HOME has no Makefile")
 
 
+def kit_gds(environment):
+    path = Path(environment["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    if not path.is_file():
+        raise FlowError(f"the kit's cell layouts are not at {path}")
+    return path
+
+
+def export(results, folder, environment, work):
+    gds = results / "6_final.gds"
+    if not gds.is_file():
+        raise FlowError(f"the flow wrote no {gds.name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog = folder / f"{DESIGN}.v"
+    (work / "export.tcl").write_text(EXPORT_TCL)
+    environment = dict(environment, FINAL_ODB=str(results / "6_final.odb"), EXPORT_VERILOG=str(verilog))
+    run_logged(["openroad", "-no_init", "-no_splash", "-exit", "export.tcl"], work / "export.log", environment, work)
+    if not verilog.is_file() or f"module {DESIGN} " not in verilog.read_text():
+        raise FlowError(f"openroad wrote no module {DESIGN} into {verilog}")
+    shutil.copyfile(gds, folder / f"{DESIGN}_routed.gds")
+    print(f"Wrote {verilog} and {folder / (DESIGN + '_routed.gds')}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", action="store_true", help=f"copy the routed layout to {PLOT.relative_to(ROOT)}")
+    parser.add_argument("--work", type=Path, help="work folder (default: $SIGNOFF_DIR, else build/flow)")
+    parser.add_argument("--export", type=Path, help=f"write {DESIGN}.v and {DESIGN}_routed.gds of the routed design here")
     args = parser.parse_args(argv)
     start = time.monotonic()
     environment = dict(os.environ, TMPDIR="/tmp")
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     results = work / "results" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
 
@@ -196,8 +226,10 @@ def main(argv=None):
             (work / name).unlink(missing_ok=True)
         cores = min(MAX_CORES, os.cpu_count() or 1)
         print(f"Running the flow on {cores} cores in {work}", flush=True)
+        # Merge the kit's own cell layouts. The platform's copy of the library differs from the kit's,
+        # and Magic flags licon.8a inside its clkdlybuf4s15_1 and clkdlybuf4s18_1.
         make = ["make", "-f", environment["FLOW_HOME"] + "/Makefile", f"DESIGN_CONFIG={CONFIG}",
-                f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+                f"WORK_HOME={work}", f"NUM_CORES={cores}", f"GDS_FILES={kit_gds(environment)}"]
         run_logged(make, work / "flow.log", environment, work)
         print(f"Flow done after {time.monotonic() - start:.0f} s", flush=True)
 
@@ -231,6 +263,10 @@ def main(argv=None):
             PLOT.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(picture, PLOT)
             print(f"Wrote {PLOT.relative_to(ROOT)} ({PLOT.stat().st_size // 1024} kB)")
+
+        # Write the routed netlist and layout for the chip's simulations and the layout checks
+        if args.export:
+            export(results, args.export.resolve(), environment, work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,9 @@
 .include afe_analog.spice
 .include afe_en_rx.spice
 .include afe_clock_rx.spice
-.include ../build/seq/afe_sequencer.spice
+
+* Sequencer as extracted from its routed layout, written by make extracted
+.include ../build/extracted/afe_sequencer.spice
 
 .subckt afe_core vdd vss clk en inp inn brg outp outn ready
 xenable vdd vss en en_rx afe_en_rx

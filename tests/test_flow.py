@@ -146,3 +146,22 @@ def test_missing_flow_fails_before_running(tmp_path, monkeypatch, capsys):
     assert flow_run.main([]) == 1
     assert "FLOW_HOME" in capsys.readouterr().err
     assert not (tmp_path / "run").exists()
+
+
+# Kit cell layouts and the exported netlist
+def test_kit_gds_is_the_kits_own(tmp_path):
+    library = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/gds"
+    library.mkdir(parents=True)
+    (library / "sky130_fd_sc_hd.gds").write_bytes(b"")
+    assert flow_run.kit_gds({"PDK_ROOT": str(tmp_path)}) == library / "sky130_fd_sc_hd.gds"
+
+
+def test_missing_kit_gds_fails(tmp_path):
+    with pytest.raises(flow_run.FlowError, match="kit's cell layouts"):
+        flow_run.kit_gds({"PDK_ROOT": str(tmp_path)})
+
+
+def test_export_without_a_routed_gds_fails(tmp_path):
+    with pytest.raises(flow_run.FlowError, match="no 6_final.gds"):
+        flow_run.export(tmp_path / "results", tmp_path / "seq", {}, tmp_path)
+    assert not (tmp_path / "seq").exists()

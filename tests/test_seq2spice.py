@@ -44,9 +44,55 @@ def test_port_tied_to_a_constant_fails():
         seq2spice.convert(SMALL.replace("assign qn = _0_;", "assign qn = 1'b0;"), KIT, "small")
 
 
-def test_wire_load_on_every_signal_net():
+def test_no_plain_capacitor():
     text = seq2spice.convert(SMALL, KIT, "small")
-    caps = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("cw_")}
-    # q reaches the inverter's input and the flop's output, qn the inverter's output and the flop's D,
-    # clk and en one flop pin each; the supplies carry none
-    assert caps == {"q": "2f", "qn": "2f", "clk": "1f", "en": "1f"}
+    assert not [line for line in text.splitlines() if line[:1].lower() == "c"]
+
+
+ROUTED = (ROOT / "tests/cases/seq_routed.v").read_text()
+
+
+def test_routed_netlist_with_tap_fill_and_tie_cells():
+    lines = seq2spice.convert(ROUTED, KIT, "routed").splitlines()
+    assert lines[1] == ".subckt routed vdd vss q clk en"
+    # fill_2 ports are VGND VNB VPB VPWR, tapvpwrvgnd_1 ports VGND VPWR, conb_1 ports VGND VNB VPB VPWR HI LO
+    assert "xFILLER_0_0 vss vss vdd vdd sky130_fd_sc_hd__fill_2" in lines
+    assert "xTAP_TAPCELL_ROW_0_0 vss vdd sky130_fd_sc_hd__tapvpwrvgnd_1" in lines
+    assert "xstate_0___DFF_PN0__1 vss vss vdd vdd net1 open_state_0___DFF_PN0__1_LO sky130_fd_sc_hd__conb_1" in lines
+    assert "xstate_0___DFF_PN0 clk net1 en vss vss vdd vdd state_0 sky130_fd_sc_hd__dfrtp_1" in lines
+    assert len([line for line in lines if line.startswith("x")]) == 5
+
+
+def test_port_order_of_the_level_above():
+    lines = seq2spice.convert(ROUTED, KIT, "routed", ["clk", "en", "q"]).splitlines()
+    assert lines[1] == ".subckt routed vdd vss clk en q"
+    lines = seq2spice.convert(ROUTED, KIT, "routed", ["en", "q", "clk"]).splitlines()
+    assert lines[1] == ".subckt routed vdd vss en q clk"
+
+
+def test_port_order_with_a_wrong_port_fails():
+    with pytest.raises(ValueError, match="not those"):
+        seq2spice.convert(ROUTED, KIT, "routed", ["clk", "en", "ready"])
+    with pytest.raises(ValueError, match="not those"):
+        seq2spice.convert(ROUTED, KIT, "routed", ["clk", "en"])
+
+
+def test_open_input_of_a_routed_cell_fails():
+    with pytest.raises(ValueError, match="pin A of sky130_fd_sc_hd__buf_4 is not connected"):
+        seq2spice.convert(ROUTED.replace(".A(\\state[0] ),", ""), KIT, "routed")
+
+
+def test_unknown_pin_fails():
+    with pytest.raises(ValueError, match="has no pin B"):
+        seq2spice.convert(ROUTED.replace(".A(\\state[0] ),", ".A(\\state[0] ), .B(en),"), KIT, "routed")
+
+
+def test_empty_connection_fails():
+    with pytest.raises(ValueError, match="empty connection"):
+        seq2spice.convert(ROUTED.replace(".RESET_B(en)", ".RESET_B()"), KIT, "routed")
+
+
+def test_command_line_fails_on_missing_input(tmp_path):
+    code = seq2spice.main([str(tmp_path / "missing.v"), str(tmp_path / "out.spice"), "--kit", str(KIT)])
+    assert code == 1
+    assert not (tmp_path / "out.spice").exists()

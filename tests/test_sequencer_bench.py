@@ -150,6 +150,15 @@ def test_ready_tree_has_no_fault():
     assert sequencer_bench.ready_cone(log("sequencer_ready.v")) == []
 
 
+def test_ready_through_the_flows_delay_buffer_has_no_fault():
+    text = log("sequencer_ready.v").replace(".X(ready)", ".X(_8_)").replace("endmodule", "  sky130_fd_sc_hd__clkdlybuf4s15_1 output7 (\n"
+                                                        "    .A(_8_),\n    .X(ready)\n  );\nendmodule")
+    assert "clkdlybuf4s15_1" in text
+    assert sequencer_bench.ready_cone(text) == []
+    text = text.replace("clkdlybuf4s15_1", "xnor2_1").replace(".A(_8_)", ".A(_8_), .B(en)")
+    assert sequencer_bench.ready_cone(text) == ["output7 is a sky130_fd_sc_hd__xnor2_1, which is not a unate gate"]
+
+
 def test_ready_reading_a_flop_twice_is_a_fault():
     text = log("sequencer_ready.v").replace(".B_N(state[2])", ".B_N(state[0])")
     assert sequencer_bench.ready_cone(text) == ["state[0] reaches ready twice"]

@@ -2,7 +2,6 @@
 """Wake-up and tone read of the whole front end at one corner, with plots."""
 
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -18,27 +17,32 @@ import kit  # noqa: E402
 import measure  # noqa: E402
 
 BENCH = kit.ROOT / "bench"
+SOURCE = "schematic, sequencer extracted"
 
 
-def standard_cells():
-    """The kit's sky130_fd_sc_hd transistor netlists, which the synthesised sequencer instantiates."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
-    cells = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not cells.is_file():
-        raise RuntimeError(f"{cells} not found")
-    return cells
+EXTRACTED = kit.ROOT / "build/extracted/afe_sequencer.spice"
+
+
+def extracted_sequencer(path=EXTRACTED):
+    """The sequencer as extracted from its routed layout, which spice/afe_core.spice includes."""
+    if not path.is_file():
+        raise RuntimeError(f"{path} not found; make extracted writes it with signoff extract")
+    text = path.read_text()
+    if not re.search(r"(?im)^\.subckt\s+afe_sequencer\s", text):
+        raise RuntimeError(f"{path} holds no subcircuit afe_sequencer")
+    return path
 
 
 def compose(name, corner, params):
-    """The bench deck with absolute includes, the corner's models and the kit's standard cells."""
+    """The bench deck with absolute includes and the corner's models."""
     text = (BENCH / f"{name}.spice").read_text()
+    if "afe_core.spice" in text:
+        extracted_sequencer()
     title, _, body = text.partition("\n")
     body = re.sub(r"(?m)^\.include\s+(\S+)", lambda m: f".include {(BENCH / m[1]).resolve()}", body)
     extra = "".join(f".param {key}={value}\n" for key, value in params.items())
     body = re.sub(r"(?m)^\.end\s*$", lambda m: extra + ".end", body)
-    return f"{title}\n{kit.header(corner)}.include {standard_cells()}\n{body}"
+    return f"{title}\n{kit.header(corner)}{body}"
 
 
 def simulate(name, corner, folder, params=None):
@@ -115,16 +119,16 @@ def main():
     folder = out / "read"
     time_s, (outp, outn, inp, inn) = measure.load(folder / "read.dat", 4)
     gain = 20 * np.log10(measure.tone(time_s, outp - outn, 100e3, 30e-6, 90e-6) / measure.tone(time_s, inp - inn, 100e3, 30e-6, 90e-6))
-    print(f"read.gain_db = {gain:.3f}  (schematic, {args.corner}, tools/demo.py)")
-    plot_read(folder / "read.dat", out / "read.png", f"Tone read at {args.corner}: 1 mV at 100 kHz, gain {gain:.2f} dB (schematic, make demo)")
+    print(f"read.gain_db = {gain:.3f}  ({SOURCE}, {args.corner}, tools/demo.py)")
+    plot_read(folder / "read.dat", out / "read.png", f"Tone read at {args.corner}: 1 mV at 100 kHz, gain {gain:.2f} dB ({SOURCE}, make demo)")
 
     # Wake-up with the servo capacitor discharged or at the opposite rail
     folder = out / "wake"
     time_s, (outp, outn) = measure.load(folder / "wake.dat", 2)
     error, final = measure.wake_error(time_s, outp - outn, 26e-6, 0.1e-3)
-    print(f"wake.error_mv = {error * 1e3:.3f}  final {final * 1e3:.2f} mV  (schematic, {args.corner}, servo_start {args.servo_start})")
+    print(f"wake.error_mv = {error * 1e3:.3f}  final {final * 1e3:.2f} mV  ({SOURCE}, {args.corner}, servo_start {args.servo_start})")
     plot_wake(folder / "wake.dat", out / "wake.png",
-              f"Wake-up at {args.corner}, servo_start {args.servo_start}: error {error * 1e3:.2f} mV after 25 us (schematic, make demo)")
+              f"Wake-up at {args.corner}, servo_start {args.servo_start}: error {error * 1e3:.2f} mV after 25 us ({SOURCE}, make demo)")
     print(f"demo: plots {out / 'read.png'} and {out / 'wake.png'}")
 
 

@@ -9,10 +9,8 @@ from pathlib import Path
 
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
-# Estimated wire load of a routed net in the sequencer's few rows: about 15 um of met1 and a via per
-# cell pin at about 0.07 fF/um, so 1 fF for each pin on the net. The kit's cell netlists carry no
-# wiring, and without it the flops' fF nodes flipped in the transient at steps across clock edges.
-WIRE_FF_PER_PIN = 1.0
+# Output pins of sky130_fd_sc_hd cells, which may be left open (the tie cell's unused LO or HI)
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
 
 
 def kit_ports(spice_path):
@@ -44,12 +42,14 @@ def parse(verilog):
             aliases[left] = right
             continue
         match = re.fullmatch(r"([A-Za-z_]\w*)\s+(\\?[\w$.\[\]]+)\s*\((.*)\)", statement)
-        if not match or not re.fullmatch(r"\s*\.\w+\s*\([^()]*\)(\s*,\s*\.\w+\s*\([^()]*\))*\s*", match[3]):
+        if not match or not re.fullmatch(r"\s*(\.\w+\s*\([^()]*\)(\s*,\s*\.\w+\s*\([^()]*\))*)?\s*", match[3]):
             raise ValueError(f"unparsed statement: {statement}")
         cell, instance, connections = match.groups()
+
+        # Tap and fill cells of a placed netlist have no signal pins
         pins = dict(re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", connections))
-        if not pins:
-            raise ValueError(f"instance {instance} has no named connections")
+        if any(not net for net in pins.values()):
+            raise ValueError(f"instance {instance} has an empty connection")
         instances.append((cell, instance, pins))
     return name, ports, instances, aliases
 
@@ -64,13 +64,21 @@ def net_name(net, aliases):
         return constants[net]
     if "'" in net:
         raise ValueError(f"unsupported constant {net}")
-    name = re.sub(r"[\[\]]", "_", net.replace("\\", "")).strip("_")
+    name = re.sub(r"\W", "_", net.replace("\\", "")).strip("_")
+    if not name:
+        raise ValueError(f"net or instance name {net!r} has no letter or digit")
     return name if name[0].isalpha() else f"n{name}"
 
 
-def convert(verilog, kit_spice, title):
+def convert(verilog, kit_spice, title, order=None):
     name, ports, instances, aliases = parse(verilog)
     library = kit_ports(kit_spice)
+
+    # Put the ports in the order that the level above instantiates them
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise ValueError(f"ports {' '.join(order)} are not those of {name}: {' '.join(ports)}")
+        ports = list(order)
 
     # Name an internal net after the port that Yosys assigned it to
     for port in ports:
@@ -82,40 +90,50 @@ def convert(verilog, kit_spice, title):
         del aliases[port]
         aliases[target] = port
     lines = [f"* {title}", f".subckt {name} vdd vss {' '.join(ports)}"]
-    pin_count = {}
+    names = set()
     for cell, instance, pins in instances:
         if cell not in library:
             raise ValueError(f"{cell} is not a cell of {kit_spice}")
+        label = net_name(instance, {})
+        if label in names:
+            raise ValueError(f"two instances are both named {label} once escaped")
+        names.add(label)
+        unknown = set(pins) - set(library[cell])
+        if unknown:
+            raise ValueError(f"{instance}: {cell} has no pin {', '.join(sorted(unknown))}")
         nodes = []
         for port in library[cell]:
             if port in POWER:
                 nodes.append(POWER[port])
             elif port in pins:
-                node = net_name(pins[port], aliases)
-                nodes.append(node)
-                if node not in ("vdd", "vss"):
-                    pin_count[node] = pin_count.get(node, 0) + 1
+                nodes.append(net_name(pins[port], aliases))
+            elif port in OUTPUT_PINS:
+                nodes.append(f"open_{label}_{port}")
             else:
                 raise ValueError(f"{instance}: pin {port} of {cell} is not connected")
-        lines.append(f"x{net_name(instance, {})} {' '.join(nodes)} {cell}")
-    lines.append(f"* Estimated wire loads, {WIRE_FF_PER_PIN:g} fF for each cell pin on a net")
-    for node in sorted(pin_count):
-        lines.append(f"cw_{node} {node} vss {pin_count[node] * WIRE_FF_PER_PIN:g}f")
+        lines.append(f"x{label} {' '.join(nodes)} {cell}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("verilog")
     parser.add_argument("output")
+    parser.add_argument("--ports", help="port order of the subcircuit, space-separated (default: the module's)")
     parser.add_argument("--kit", default=os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
-    args = parser.parse_args()
-    text = convert(Path(args.verilog).read_text(), args.kit,
-                   f"{Path(args.verilog).stem} as sky130_fd_sc_hd cells, generated by tools/seq2spice.py")
+    args = parser.parse_args(argv)
+    order = args.ports.split() if args.ports else None
+    try:
+        text = convert(Path(args.verilog).read_text(), args.kit,
+                       f"{Path(args.verilog).stem} as sky130_fd_sc_hd cells, generated by tools/seq2spice.py", order)
+    except (OSError, ValueError) as error:
+        print(f"seq2spice: {error}", file=sys.stderr)
+        return 1
     Path(args.output).write_text(text)
     count = text.count("\nx")
     print(f"seq2spice: {count} cells into {args.output}")
+    return 0
 
 
 if __name__ == "__main__":

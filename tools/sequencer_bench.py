@@ -35,9 +35,10 @@ STATES_GROUP = re.compile(r"start (\w+): (\d+) failures in (\d+) states, longest
 STATES_FAIL = re.compile(r"FAIL state sync [01]{2} count [01]{5} phase [01]{4} [\w ]+: \S.*")
 STATES_SUMMARY = re.compile(r"summary: (\d+) failures in (\d+) states, (\d+) checks")
 
-# Cells of the netlist whose output moves one way for each input: gates, inverters and buffers
+# Cells of the netlist whose output moves one way for each input: gates, inverters and buffers, the
+# flow's delay buffers among them
 UNATE_CELL = re.compile(r"sky130_fd_sc_hd__(?:[ao]\d+(?:bb?\d*)?[ao]i?|n?(?:and|or)\d(?:bb?)?|inv|clkinv|clkinvlp"
-                        r"|buf|clkbuf|bufbuf|bufinv|maj3)_\d+")
+                        r"|buf|clkbuf|bufbuf|bufinv|maj3|clkdlybuf4s\d+|dlygate4sd\d|dlymetal6s\ds)_\d+")
 FLOP_CELL = re.compile(r"sky130_fd_sc_hd__df\w+_\d+")
 
 
