@@ -3,8 +3,8 @@
 .include gpio_rail.inc
 .param imbalance=0.0108 bridge_noise=1 t_en=1u t_clk=1.5u t_dip=40u dip_v=1.0
 
-* The second step marker runs from the rail's return, where bias-good can rise again, until the new
-* sequence has reached ready (about 26 us after the dip began); the clock stops 5 us after it
+* The step marker runs from the rail's return, where bias-good can rise again, until the new sequence
+* has reached ready (about 26 us after the dip began); the clock stops 5 us after it
 .param t_marker_start={t_dip+6e-6} t_marker={t_dip+31e-6} clock_cycles={floor((t_marker-t_clk+5e-6)*1e6)}
 
 * Rail shared with the CPU: up at t = 0, then down to dip_v in 1 us, 5 us there, and back in 1 us
@@ -20,12 +20,14 @@ xenp en_src en_in rail rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xenn en_src en_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ren en_src en 100
 
-* Time-step markers through the first wake-up, beside those of gpio_rail.inc after the dip: 50 ns while
-* the sequencer counts, then 100 ns to 1 us into the dip, where bias-good has cleared the sequencer
-vstep0 step_marker0 0 pulse(0 1 {t_en} 1n 1n 23n 50n {20*(t_clk+20e-6-t_en)*1e6})
-rstep0 step_marker0 0 1meg
-vhold0 hold_marker0 0 pulse(0 1 {t_clk+20e-6} 1n 1n 48n 100n {10*(t_dip+1e-6-t_clk-20e-6)*1e6})
-rhold0 hold_marker0 0 1meg
+* Time-step markers after the dip: 50 ns from the rail's return to t_marker, then 100 ns to the end of
+* the clock. Without them the extracted sequencer restarted at ff_hot 10.7 us after bias-good rose again,
+* at the step into mid, where nothing in the circuit changed, and ready came 9 us late. The first
+* wake-up counted correctly without a marker.
+vstep step_marker 0 pulse(0 1 {t_marker_start} 1n 1n 23n 50n {20*(t_marker-t_marker_start)*1e6})
+rstep step_marker 0 1meg
+vhold hold_marker 0 pulse(0 1 {t_marker} 1n 1n 48n 100n {10*(t_clk+clock_cycles*1e-6-t_marker)*1e6})
+rhold hold_marker 0 1meg
 
 * Sensor bridge and ADC load
 rb1 brg bp {240*(1-imbalance)} noisy={bridge_noise}

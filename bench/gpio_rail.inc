@@ -7,12 +7,5 @@ xclkp clk_src clk_in rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 xclkn clk_src clk_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rclk clk_src clk 100
 
-* Time-step markers as in mcu.inc: 50 ns from t_marker_start, where the sequencer can leave its clear,
-* to t_marker, then 100 ns to the end of the clock
-vstep step_marker 0 pulse(0 1 {t_marker_start} 1n 1n 23n 50n {20*(t_marker-t_marker_start)*1e6})
-rstep step_marker 0 1meg
-vhold hold_marker 0 pulse(0 1 {t_marker} 1n 1n 48n 100n {10*(t_clk+clock_cycles*1e-6-t_marker)*1e6})
-rhold hold_marker 0 1meg
-
 * Pin load of ready
 cready ready 0 1p

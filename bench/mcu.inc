@@ -7,10 +7,9 @@ ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren en_src en 100
 
 * Time-step marker for as long as the sequencer's clock runs: its 100 ns pulses bound the step so that
-* the simulated flops hold their state. With the marker ending at 24.5 us, soon after ready had stopped
-* the sequencer's clock, ngspice took a flop's latch to the wrong state at a later clock edge in one
-* mismatch sample (doc/design_notes.md, "Flops that flipped in the transient"). The power-up benches,
-* where the sequence starts from bias-good at ff_hot, need 50 ns pulses while it counts (gpio_rail.inc).
+* the simulated flops hold their state. Without it the extracted sequencer asserted ready at 20.51 us, one
+* cycle late, in the wake at tt from the opposite rail (doc/design_notes.md, "Drawn sequencer"), and
+* the kit cells' netlist flipped a latch after ready in one mismatch sample when the marker ended early.
 vstep step_marker 0 pulse(0 1 {t_en} 1n 1n 48n 100n {10*(t_clk+clock_cycles*1e-6-t_en)*1e6})
 rstep step_marker 0 1meg
 

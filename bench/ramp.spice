@@ -4,10 +4,9 @@
 .param imbalance=0.0108 bridge_noise=1 t_ramp=10u
 
 * The clock runs from the rail at 0.6 V, below which neither the GPIO stage nor the receiver can switch,
-* to 45 us after the rail reaches 1.62 V, twice the sequence's 21 us from bias-good. The step marker runs
-* while the sequencer can count, from the rail at 1.40 V, below bias-good's falling threshold at every
-* corner, to t_marker in 50 ns steps, and in 100 ns steps to the end of the clock.
-.param t_marker_start={t_ramp*1.40/vdd} t_marker={t_ramp*min(1, 1.62/vdd)+40e-6}
+* to 45 us after the rail reaches 1.62 V, twice the sequence's 21 us from bias-good. The extracted
+* sequencer counts correctly here without a step marker.
+.param t_marker={t_ramp*min(1, 1.62/vdd)+40e-6}
 .param t_clk={t_ramp*0.6/vdd} clock_cycles={floor((t_marker-t_clk+5e-6)*1e6)}
 
 * Rail shared with the CPU, from 0 V to the corner's supply in t_ramp
@@ -31,7 +30,7 @@ cadcn outn 0 5p
 vsig inp bp dc 0
 xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 
-* KLU as in the wake bench; the marker sets the step while the clock runs, the 3 ms tail only the servo
+* KLU as in the wake bench; the clock sets the step while it runs, the 3 ms tail only the servo
 .option klu
 .tran 20n {t_ramp+3m} 0 5u
 .control

@@ -190,6 +190,54 @@ Both drawn blocks come from short gdstk scripts in `layout/`, checked by `signof
 
 **Step charge of the extracted servo OTA.** The first drawing put 19.3 fC onto Cs at the step into slow mode at tt, against 9.8 fC on the schematic, because pa's 34 fF of wiring ran through the shared channel. The NMOS mirrors now sit beside the PMOS mirrors, pa joins on a short met3 jumper, and every track ends at its last via, for 17 fF on pa and 13.9 fC (11.6 fC at ss_cold, 15.8 fC at ff_hot), inside the 30 fC budget. d1 and d2 coupled unequally to tail, which moves at every mode change (10.5 against 7.3 fF), until vdd was routed between them. These figures come from `bench/blocks/afe_servo_step.spice` on the extracted netlist.
 
+## Drawn sequencer
+
+The sequencer is the block that the OpenROAD flow routes (`make sequencer`, which runs `flow/run.py` once on two cores). The die is 50 by 50 um with a 39.1 by 38.1 um core, and holds 74 logic cells (11 dfrtp_1 flops, 7 clkdlybuf4s15_1 of the hold repair, a clock tree of three clkbuf_8, port buffers and a conb_1 tie cell), 16 tap cells and 133 fill cells. `flow/run.py --export` writes the netlist again from the final database, because the flow's own `6_final.v` leaves out every physical-only cell. `tools/seq2spice.py` turns that netlist into kit cells in the port order of `afe_core`, with no wire-load estimate, and this is the schematic that LVS compares. `flow/label_gds.py` puts every port's label on its metal in the top cell and names the supplies vdd and vss.
+
+Magic extracts 856 MOSFETs (384 nfet_01v8, 44 special_nfet_01v8 and 428 pfet_01v8_hvt, the same as the kit netlists of these cells), the tie cell's two poly resistors, and 2,872 capacitors that add up to 545 fF. Of that, 352 fF goes to the supplies, and each port net carries 1.3 to 4.9 fF (clk the most). Every MOSFET now has its junction areas. `signoff run signoff/afe_sequencer.toml` ends in SIGNOFF PASS (extracted, capacitance only, 7 minutes on one core, of which 407 s for the row's three runs):
+
+| Check or row | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no error (antenna rules are not run there; the flow's own antenna check finds none) |
+| LVS, Magic and netgen | match, tap and fill cells included |
+| Extraction | 544.6 fF of wiring |
+| clock_to_preset, at most 10 ns | 1.696 ns at tt, 2.651 ns at ss_cold, 1.240 ns at ff_hot (7.35 ns of margin) |
+
+The row's bench (`bench/sequencer_delay.spice`) drives clk through 100 ohm with 0.5 ns edges, raises en and bgood together, and loads each output as `afe_core` does, with the switch nets' wiring estimates and the gates of the analog blocks, and ready with the clock receiver's hold gates and the 1 pF pin. `tools/seq_delay.py` takes the delay from the fifth rising edge at clk, where preset ends, to preset's fall at half the supply. The limit is the 10 ns that the constraints give each output.
+
+The chip benches simulate this extraction (the sequencer's `layout` key in `signoff/afe.toml`), and `spice/afe_core.spice` includes `build/extracted/afe_sequencer.spice`, which `make extracted` writes with `signoff extract`, for the decks of `make demo` and `make crossings` that run outside signoff.
+
+**Step markers on the extracted sequencer.** The runs below used `signoff sim signoff/afe.toml` with the LNA, the servo OTA and the sequencer extracted and the other blocks as schematics, chgtol=1e-16 unless stated, and `--samples 0` except for the mismatch sample. The positive imbalance is used unless stated. `signoff sim` cannot run one mismatch sample alone (`--samples` takes 0 or at least 2, and sample k has seed k), so sample 10 was run from the deck that `signoff sim` composed for the nominal run, with `MC_MM_SWITCH=1` and `.option seed=10` in place of seed 1, in ngspice with signoff's own start-up file. Time points are ngspice's data rows. CPU times are those of the ngspice process, read with `ps` every 5 s (brown-out runs: from the deck's and the waveform's file times at 99% CPU), with three to eight simulations sharing the machine.
+
+| Run | Markers | Ready | Error | Time points | CPU time |
+|---|---|---|---|---|---|
+| Wake, tt, discharged | none | 19.510 us | 0.725 mV | 15,560 | 660 s |
+| Wake, tt, discharged, negative imbalance | none | 19.510 us | 1.053 mV | 15,542 | 680 s |
+| Wake, tt, opposite rail | none | 20.510 us, one cycle late | 0.730 mV | 15,714 | 630 s |
+| Wake, tt, opposite rail | 100 ns to the end of the clock | 19.510 us | 0.733 mV | 29,057 | 1,000 s |
+| Wake, tt, opposite rail, default chgtol | 100 ns to the end of the clock | CHG_WAKE |
+| Wake, tt, opposite rail, mismatch sample 10 | none | 19.510 us | 0.199 mV | 14,200 | 603 s |
+| Wake, ff_hot, discharged | none | 19.508 us | 0.817 mV | 14,028 | 610 s |
+| Wake, ff_hot, opposite rail | none | 19.508 us | 0.817 mV | 14,055 | 580 s |
+| 10 us ramp, ff_hot | none | 27.039 us, 18.9 us after bias-good | 0.766 mV | 8,810 | 390 s |
+| Brown-out, ff_hot | none | 74.509 us, after a restart at 57.5 us | 1.785 mV | 14,667 | 730 s |
+| Brown-out, ff_hot | first wake-up and after the dip, as before | 65.509 us | 0.765 mV | 38,764 | 1,220 s |
+| Brown-out, ff_hot | after the dip only | 65.509 us | 0.765 mV | 25,100 | 940 s |
+| Brown-out, ff_hot, default chgtol | after the dip only | CHG_BROWN |
+
+Without markers, the wake at tt from the opposite rail ended preset one cycle late (at 6.5 us) and asserted ready at 20.51 us, one cycle late, where the same run from the discharged start, sample 10 and both ff_hot runs counted correctly. The brown-out at ff_hot counted correctly in its first wake-up, but after the dip the sequence restarted at the step into mid (57.5 us, 10.7 us after bias-good rose again), so ready came 9 us late. Neither can happen in the circuit, since the servo's start cannot reach the logic, and the runs with markers count correctly. So the extracted netlist, with its junctions and 545 fF of wiring, still flips in ngspice without a bounded step, although less often than the bare kit cells. The 10 us ramp at ff_hot counted correctly without markers, so it no longer carries one. The brown-out keeps its markers after the dip only. The wake, read and power benches keep the 100 ns marker of `bench/mcu.inc`. The read and power benches were not run without it.
+
+CHGTOL_TEXT
+
+Six failures were met while the block was drawn.
+
+- Magic's full rules flagged licon.8a twice inside each of the seven clkdlybuf4s15_1 cells. The flow's platform folder carries its own copy of the cell library's GDS, which differs from the kit's, and its clkdlybuf4s15_1 and clkdlybuf4s18_1 fail licon.8a in Magic on their own, where the kit's pass. The flow now merges the kit's GDS (`GDS_FILES` on the flow's make command line).
+- The labels of the signal ports lay on their pin shapes, where the routed wire stopped up to 0.34 um short of the die's edge, so no metal was under them. `flow/label_gds.py` draws metal under each labelled pin shape.
+- The flow's `6_final.v` holds no tap or fill cells, so LVS would have missed them. The netlist is now written from `6_final.odb`.
+- The flow names its ports in alphabetical order, and `afe_core` connects the sequencer by position. `tools/seq2spice.py` takes the port order from the Makefile and fails on any other set of ports.
+- The flow put a clkdlybuf4s15_1 on ready, which the sequencer bench's check of ready's tree reported as not unate. The flow's delay buffers are now listed among the unate cells.
+- The first block bench, with a 0.1 ns maximum step over 6 us, had taken more than 10 minutes a corner when it was stopped. With a 1 ns maximum step over 4.7 us a corner takes about 2.5 minutes, and ngspice's own step control still places several points on each edge.
+
 ## Simulation time
 
 One wake run at tt of the first build (3 ms, about 580 MOSFET instances: 200 in the analog blocks and 380 in the sequencer's cells) took 399 s of CPU time in `make demo`. The 50 ns step marker that kept the simulated sequencer counting correctly made each wake run take about 19 minutes with eight in parallel, and the whole `.ci/run` in a fresh clone took 67 minutes.
