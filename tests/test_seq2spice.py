@@ -96,3 +96,10 @@ def test_command_line_fails_on_missing_input(tmp_path):
     code = seq2spice.main([str(tmp_path / "missing.v"), str(tmp_path / "out.spice"), "--kit", str(KIT)])
     assert code == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_instances_that_escape_to_one_name_fail():
+    text = ROUTED.replace("sky130_fd_sc_hd__fill_2 FILLER_0_0 ();",
+                          "sky130_fd_sc_hd__fill_2 FILLER_0_0 ();\n sky130_fd_sc_hd__fill_2 \\FILLER_0_0$  ();")
+    with pytest.raises(ValueError, match="both named FILLER_0_0"):
+        seq2spice.convert(text, KIT, "routed")
