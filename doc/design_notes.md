@@ -198,7 +198,7 @@ Magic extracts 856 MOSFETs (384 nfet_01v8, 44 special_nfet_01v8 and 428 pfet_01v
 
 | Check or row | Result |
 |---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no error (antenna rules are not run there; the flow's own antenna check finds none) |
+| DRC, the kit's KLayout deck and Magic's full rules | no error (signoff runs no antenna rule; Magic's antennacheck on the GDS, as in the tool notes, and the flow's own check find no violation) |
 | LVS, Magic and netgen | match, tap and fill cells included |
 | Extraction | 544.6 fF of wiring |
 | clock_to_preset, at most 10 ns | 1.696 ns at tt, 2.651 ns at ss_cold, 1.240 ns at ff_hot (7.35 ns of margin) |
