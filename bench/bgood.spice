@@ -1,11 +1,16 @@
 * athmr-afe bias-good delay from en
 .include ../spice/afe_bias.spice
+.include ../spice/afe_bgood.spice
 .param t_en=1u
 
-vsupply rail 0 {vdd}
+* The lowest rail through its 1 ohm at every corner, since bias-good must rise on a part at 1.62 V
+vsupply rail 0 1.62
 rrail rail vdd 1
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} 1.62)
 ren en_src en 100
+
+* The chain's 4 mA, switched on with en
+iload vdd 0 pwl(0 0 {t_en} 0 {t_en+100n} 4m)
 
 * Reference inputs of the blocks as PMOS diodes
 xdl ib_lna ib_lna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
@@ -25,7 +30,8 @@ cl4 vref_brg 0 0.3p
 * Sequencer clear gate and wire
 cbg bgood 0 50f
 
-xdut vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
+xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg ib_bg afe_bias
+xdut vdd 0 en ib_bg bgood afe_bgood
 
 .option method=gear
 .tran 2n 3u

@@ -1,5 +1,6 @@
 * athmr-afe bias start-up from the zero-current state
 .include ../spice/afe_bias.spice
+.include ../spice/afe_bgood.spice
 .param t_en=1u
 
 vsupply rail 0 {vdd}
@@ -30,7 +31,11 @@ cl3 vref_srv 0 0.3p
 cl4 vref_brg 0 0.3p
 cbgood bgood 0 50f
 
-xdut vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
+xdut vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg ib_bg afe_bias
+xbgood vdd 0 en ib_bg bgood afe_bgood
+
+* Start bias-good's rail reference with both branches and their comparator off
+.ic v(xbgood.vt)=0 v(xbgood.e1)=0 v(xbgood.x2)=0 v(xbgood.e2)=0 v(xbgood.ctail)=0 v(xbgood.stretch)=0
 
 * Gear integration, because the trapezoidal rule leaves the probe current ringing from step to step by
 * 5 to 10% once the LNA reference has switched on, while every node voltage has settled
@@ -38,6 +43,15 @@ xdut vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref
 .tran 5n 20u
 .control
 run
+
+* Fail unless bias-good rises
+let high_state = v(bgood) gt 0.5*mean(v(vdd))
+let points = length(high_state)
+let rises = mean((high_state[1,points-1] - high_state[0,points-2]) gt 0.5)*(points-1)
+if rises < 0.5
+  echo "bgood never rose"
+  quit 1
+end
 wrdata startup.dat i(vp_brg) i(vp_lna) i(vp_gain) i(vp_bufp) i(vp_bufn) i(vp_srv) i(vp_inj)
 wrdata references.dat v(vref_brg) v(vref_srv) v(vcm1) v(vcm2)
 .endc

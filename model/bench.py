@@ -515,8 +515,8 @@ vmid mid_src 0 0
 rmid mid_src mid 10k
 
 * Bias, with the other blocks' sinks tied to vdd
-xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
-cbgood bgood 0 50f
+xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg ib_bg afe_bias
+rl_bg vdd ib_bg 10k
 rl_brg vdd ib_brg 10k
 rl_lna vdd ib_lna 10k
 rl_gain vdd ib_gain 10k

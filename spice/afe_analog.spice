@@ -1,6 +1,7 @@
 * afe_analog signal chain, servo and references
 
 .include afe_bias.spice
+.include afe_bgood.spice
 .include afe_sensor_bias.spice
 .include afe_lna.spice
 .include afe_gain.spice
@@ -11,7 +12,8 @@
 .subckt afe_analog vdd vss en preset fast mid settle inp inn brg outp outn bgood
 
 * References
-xbias vdd vss en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
+xbias vdd vss en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg ib_bg afe_bias
+xbgood vdd vss en ib_bg bgood afe_bgood
 xbridge vdd vss en ib_brg vref_brg settle brg afe_sensor_bias
 
 * Signal chain

@@ -2,7 +2,7 @@
 
 * Junction areas: ad = as = 0.29 um times the width, pd = ps = 2 (W + 0.29 nf)
 
-.subckt afe_bias vdd vss en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood
+.subckt afe_bias vdd vss en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg ib_bg
 
 * Enable complement
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,6 +38,7 @@ xobp ib_bufp nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=
 xobn ib_bufn nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xos ib_srv nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xoi ib_inj nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xobg ib_bg nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * LNA reference: NMOS beta multiplier, K = 4, in weak inversion
 * The LNA gain leans on the input pair's gm, so its reference follows UT/R_B: about 0.77 of the tt value at -40 C
@@ -93,119 +94,6 @@ xq1 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Hold vbg against supply steps
 xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Bias-good: core current started, rail above its threshold, every fall stretched
-* Its logic devices are minimum width and 0.5 um long, because a 0.15 um pfet_01v8 leaks about 50 nA per um
-* at ff_hot, and these gates sit on the rail while the chip sleeps.
-
-* Core current against a small reference
-* A copy of the PMOS side into a resistor, which holds sense at 0 V whenever the core is off, at any rail. A
-* standard-Vt PMOS reference lost to the copy at ff_hot below 0.85 V, where leakage of the core's lvt devices
-* holds the loop near 1% of its current with vbg at 0 V.
-* The copy, a quarter of xp1, gives about 2 V on 800 kohm. The first inverter switches near an NMOS threshold,
-* whatever the rail, so it reads current once the core carries about a third of its own.
-xgcp sense pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
-xgr sense vss vss sense_load
-xgi1p starve sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgi1n starve sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgi2p fed starve vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgi2n fed starve vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Headroom lock: a standard-Vt PMOS against a 0.26 uA copy of xn3
-* Below about 1.1 V the core runs short of headroom with vbg under the tap, so the comparator would read the
-* rail as up; at ff_hot that happened near 0.64 V. The lock opens between 1.0 and 1.25 V over the corners,
-* below every falling threshold, and draws only the copy's current once open.
-xlkp headroom enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlkn headroom nd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlko headroom enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Core ready: current and headroom
-xhp1 halt fed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhp2 halt headroom vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhn1 halt fed hn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhn2 hn headroom vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgi3p run halt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgi3n run halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Rail divider of 70 units, about 430 kohm, gated by en
-* 44 of 67 units below the tap while the rail is low and 47 of 70 once it is up, which against vbg puts the
-* thresholds near 1.51 and 1.47 V at tt, and inside 1.40 to 1.58 V at ss_cold and ff_hot, where vbg moves by 4%.
-xdt vdd tap vss rail_string23
-xdb tap hys vss rail_string44
-xdh hys dsw vss rail_string3
-xden dsw en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdhy hys lowr dsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Rail comparator, tap against vbg
-* Tail an eighth of xn3. Pair gm/ID 21, nfet_01v8 L2 tt: 0.16 uA/um, which leaves the tail 0.25 V at ss_cold.
-* Loads gm/ID 12, pfet_01v8_lvt L2 tt: 0.16 uA/um. The second stage copies a load and sinks half the tail,
-* so it balances with the pair.
-xcta ctail nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm1 cm vbg ctail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcm2 cx tap ctail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl1 cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2 cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xco ok cx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcs ok nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Hold the comparator at rail low until the core runs, since its tail and vbg come from the core
-xchx cx run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcho ok halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcip lowr ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcin lowr ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Raw condition: en, core running, rail up
-xrp1 r1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xrp2 r2 halt r1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xrp3 raw lowr r2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xrn1 raw enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrn2 raw halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrn3 raw lowr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrip rawb raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrin rawb raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Stretch node: emptied while the raw condition is false, charged while it holds
-* Before the first rise since en a 0.45 uA copy charges it to the Schmitt trigger in about 0.3 us, which
-* lets vbg settle from its start-up overshoot before the rail is judged. Once armed, only the 30 nA copy
-* charges it, so bgood comes back at least 1 us after any fall; the shortest recharge starts just below the
-* Schmitt trigger's falling threshold.
-xsdn stretch rawb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xssw sq rawb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsfw sf armed sq vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsfc stretch pg sf vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/22 of xp1
-xsch stretch pg sq vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1/330 of xp1
-xcst stretch vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF; less would need the 30 nA copy longer than 5 um
-
-* Schmitt trigger on the stretch node, switching near 0.66 and 0.37 of the rail
-xtp1 tp stretch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp2 holdb stretch tp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp3 tp holdb vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn1 tn stretch vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtn2 holdb stretch tn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtn3 tn holdb vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* Output driver, a taper of three into about 50 fF of cells and wire
-* One 2/0.5 inverter gave a 1.9 ns edge at ss_cold, beyond the 1.5 ns input limit of the sequencer's cells
-* in the slow library. The PMOS are 0.25 um long, as 0.15 um leaks about 50 nA per um at ff_hot.
-xo1p bg1 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1n bg1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xo2p bg2 bg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo2n bg2 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop bgood bg2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xon bgood bg2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* Arming latch, set by bgood and cleared by en low or by a rail below the headroom lock
-* With en tied to the rail, en never clears it, and it powered up armed at random. The first rise then
-* waited for the 30 nA copy, 2 to 7 us after the rail passed the threshold.
-xap1 a1 bgood vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xap2 fresh armed a1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xan1 fresh bgood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xan2 fresh armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xap3 a2l enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xap5 a3l halt a2l vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xap4 armed fresh a3l vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xan3 armed enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xan5 armed halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xan4 armed fresh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * Divider strings of 23 unit resistors: 12 above vref_brg, 2 between, 9 below vref_srv
 * Taps at 11/23 and 9/23 of vbg (1.03 V at tt) give 0.49 V and 0.40 V
 xra vbg vref_brg vss unit_string12
@@ -252,59 +140,5 @@ xu10 m9 m10 sub sky130_fd_pr__res_high_po w=1.41 l=31.3
 xu11 m10 m11 sub sky130_fd_pr__res_high_po w=1.41 l=31.3
 xu12 m11 b sub sky130_fd_pr__res_high_po w=1.41 l=31.3
 .ends unit_string12
-* Core current sense load, eight bars of about 100 kohm
-.subckt sense_load a b sub
-xr1 a m1 sub sky130_fd_pr__res_high_po w=0.35 l=100
-xr2 m1 m2 sub sky130_fd_pr__res_high_po w=0.35 l=100
-xr3 m2 m3 sub sky130_fd_pr__res_high_po w=0.35 l=100
-xr4 m3 m4 sub sky130_fd_pr__res_high_po w=0.35 l=100
-xr5 m4 m5 sub sky130_fd_pr__res_high_po w=0.35 l=100
-xr6 m5 m6 sub sky130_fd_pr__res_high_po w=0.35 l=100
-xr7 m6 m7 sub sky130_fd_pr__res_high_po w=0.35 l=100
-xr8 m7 b sub sky130_fd_pr__res_high_po w=0.35 l=100
-.ends sense_load
-
-* Rail divider units, about 6.2 kohm each
-.subckt rail_unit a b sub
-xu a b sub sky130_fd_pr__res_high_po w=0.69 l=12
-.ends rail_unit
-
-.subckt rail_string2 a b sub
-xu1 a m1 sub rail_unit
-xu2 m1 b sub rail_unit
-.ends rail_string2
-
-.subckt rail_string3 a b sub
-xs1 a m1 sub rail_string2
-xu2 m1 b sub rail_unit
-.ends rail_string3
-
-.subckt rail_string4 a b sub
-xs1 a m1 sub rail_string2
-xs2 m1 b sub rail_string2
-.ends rail_string4
-
-.subckt rail_string8 a b sub
-xs1 a m1 sub rail_string4
-xs2 m1 b sub rail_string4
-.ends rail_string8
-
-.subckt rail_string16 a b sub
-xs1 a m1 sub rail_string8
-xs2 m1 b sub rail_string8
-.ends rail_string16
-
-.subckt rail_string23 a b sub
-xs1 a m1 sub rail_string16
-xs2 m1 m2 sub rail_string4
-xs3 m2 b sub rail_string3
-.ends rail_string23
-
-.subckt rail_string44 a b sub
-xs1 a m1 sub rail_string16
-xs2 m1 m2 sub rail_string16
-xs3 m2 m3 sub rail_string8
-xs4 m3 b sub rail_string4
-.ends rail_string44
 .ends afe_bias
 

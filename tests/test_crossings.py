@@ -202,6 +202,26 @@ def test_chain_limits_come_from_the_locked_file():
     assert (by_name[("startup", "vref_brg_v")].low, by_name[("startup", "vref_brg_v")].high) == (0.45, 0.55)
 
 
+def test_bias_good_thresholds_hold_at_every_crossing():
+    limits, _ = crossings.load_limits()
+    by_name = {(limit.bench, limit.figure): limit for limit in limits}
+    rise, fall = by_name[("bgood_ramp", "rise_v")], by_name[("bgood_ramp", "fall_v")]
+    assert (rise.low, rise.high) == (None, 1.60)
+    assert (fall.low, fall.high) == (1.40, None)
+    assert crossings.judge(1.61, rise.low, rise.high) == "missed" and crossings.judge(1.55, rise.low, rise.high) == "met"
+    assert crossings.judge(1.39, fall.low, fall.high) == "missed" and crossings.judge(1.49, fall.low, fall.high) == "met"
+    jobs = crossings.plan(["fs_low_1v62_hot"], [], True, {"startup": {"post": ""}})
+    assert {"bgood_ramp", "startup", "ac"} <= {job["bench"] for job in jobs}
+
+
+def test_a_limit_on_an_unknown_bench_is_refused(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[ranges]\nvdd = [1.62]\ntemp = [85]\n[passives]\nss = ["low"]\n'
+                    '[[limit]]\nbench = "bgood_rampp"\nfigure = "rise_v"\nmax = 1.6\nreason = "typo"\n')
+    with pytest.raises(RuntimeError, match="unknown bench"):
+        crossings.load_limits(crossings_path=path)
+
+
 def test_a_block_limit_without_a_reason_is_refused(tmp_path):
     path = tmp_path / "corners.toml"
     path.write_text('[ranges]\nvdd = [1.62]\ntemp = [85]\n[passives]\nss = ["low"]\n'

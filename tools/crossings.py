@@ -32,7 +32,7 @@ MAX_JOBS = 3
 # One short testbench for each block
 BLOCK_BENCHES = ["afe_bias_refs", "afe_sensor_bias_ac", "afe_lna_ac", "afe_gain_ac", "afe_buffer_ac",
                  "afe_servo_ota", "afe_servo_inj"]
-CHAIN_BENCHES = ["ac", "startup"]
+CHAIN_BENCHES = ["ac", "startup", "bgood_ramp"]
 WAKE_PARAMETERS = {"servo_start": 1}
 
 
@@ -177,9 +177,9 @@ def load_limits(limits_path=kit.LIMITS, crossings_path=kit.CROSSINGS_FILE, confi
     for name, low, high in windows:
         limits.append(Limit("startup", f"{name}_v", float(low), float(high)))
 
-    # Block rows
+    # Block rows, and the rows of the project's own chain benches
     for entry in own.get("limit", []):
-        if entry["bench"] not in BLOCK_BENCHES:
+        if entry["bench"] not in BLOCK_BENCHES + CHAIN_BENCHES:
             raise RuntimeError(f"{crossings_path}: limit on unknown bench {entry['bench']}")
         if "reason" not in entry:
             raise RuntimeError(f"{crossings_path}: limit {entry['bench']}.{entry['figure']} has no reason")

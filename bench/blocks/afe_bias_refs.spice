@@ -13,8 +13,9 @@ vbp ib_bufp vib 0
 vbn ib_bufn vib 0
 vs ib_srv vib 0
 vi ib_inj vib 0
+vbg ib_bg vib 0
 
-xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
+xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg ib_bg afe_bias
 
 .control
 op
