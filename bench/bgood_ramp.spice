@@ -27,8 +27,9 @@ xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vre
 cbg bgood 0 50f
 xdut vdd 0 en ib_bg bgood afe_bgood
 
-* The comparator's lag on the ramp is about 1 mV. The step is bounded, because with 1 us steps the
-* arming latch flipped in the transient with nothing at its inputs.
+* The comparator's lag on the ramp is about 1 mV. With steps above about 20 ns the arming latch can flip
+* in the transient at the comparator's edge, with nothing at its inputs, and the first rise then waits
+* about 3 us for the 30 nA copy, 0.3 mV of rail at this rate.
 .option method=gear
 .tran 0.1u 8.27m 0 0.5u
 .control

@@ -90,10 +90,12 @@ xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * An offset at its input moves the threshold about 13 times over, so the pair is large and split into
 * four quarters a side for a common centroid. The tail is twice nbias, 5 uA. Pair gm/ID 24,
 * nfet_01v8_lvt L4 tt: 31 nA/um, so its tail keeps 0.3 V at ss_cold with e1 at 0.8 V. Loads gm/ID 10,
-* pfet_01v8_lvt L4 tt: 0.16 uA/um, whose low gm keeps their own mismatch at 0.4 of its size at the input. The second stage is a quarter of a
-* side's loads against an eighth of the tail, so it balances with the pair. A full copy put 1 pF on cx,
-* and on a 1.8 V/ms ramp the comparator then lagged the rail by about 10 mV each way. The tail current
-* and the loads' short length keep the decision within 0.15 us of en at ss_cold.
+* pfet_01v8_lvt L4 tt: 0.16 uA/um. The loads' mismatch is five times the pair's, and undegenerated it
+* set a threshold sigma of 0.9% at ss_cold, so each side's sources sit on 32 units (54 kohm, 0.13 V),
+* which cuts their share by 2.3 times. The second stage is a quarter of a side's loads on four times
+* their resistance, against an eighth of the tail, so it balances with the pair. A full copy put 1 pF
+* on cx, and on a 1.8 V/ms ramp the comparator then lagged the rail by about 10 mV each way. The tail
+* current and the loads' short length keep the decision within 0.25 us of en at ss_cold.
 xcta ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xcm1a cm e1 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xcm2a cx x2 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
@@ -103,15 +105,18 @@ xcm2c cx x2 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd
 xcm1c cm e1 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xcm1d cm e1 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xcm2d cx x2 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xcl1a cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2a cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2b cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl1b cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2c cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl1c cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl1d cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2d cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xco ok cx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl1a cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl2a cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl2b cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl1b cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl2c cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl1c cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl1d cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl2d cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xco ok cx cs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs1 vdd ls1 vss bg_string32
+xrs2 vdd ls2 vss bg_string32
+xrso vdd cs vss bg_string128
 xcs ok nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Hold the comparator at rail low until the core, the headroom and the reference branches are there
 xchx cx run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -207,6 +212,11 @@ xs2 m1 b sub bg_string16
 xs1 a m1 sub bg_string32
 xs2 m1 b sub bg_string32
 .ends bg_string64
+
+.subckt bg_string128 a b sub
+xs1 a m1 sub bg_string64
+xs2 m1 b sub bg_string64
+.ends bg_string128
 
 .subckt bg_string11 a b sub
 xs1 a m1 sub bg_string8

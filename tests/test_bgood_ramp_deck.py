@@ -10,16 +10,17 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench/bgood_ramp.spice"
 
-# The bench's rail is 1.8 V * t / 1 ms on the way up and 1.8 V * (2.02 ms - t) / 1 ms on the way down
-UP = 1.8 / 1e-3
-
-
+# The bench's rail: 0 to 1.3 V in 0.1 ms, to 1.7 V in 4 ms, to 1.8 V in 25 us, 20 us there, and back the same way
 def up_time(volts):
-    return volts / UP
+    if volts <= 1.3:
+        return volts / 1.3 * 100e-6
+    return 100e-6 + (volts - 1.3) / 0.4 * 4e-3
 
 
 def down_time(volts):
-    return 2.02e-3 - volts / UP
+    if volts >= 1.3:
+        return 4.17e-3 + (1.7 - volts) / 0.4 * 4e-3
+    return 8.17e-3 + (1.3 - volts) / 1.3 * 100e-6
 
 
 def stand_in(bgood_wave):
@@ -59,21 +60,21 @@ def test_known_thresholds(tmp_path):
 
 def test_edges_are_not_swapped(tmp_path):
     # A fall above the rise is not physical, but each figure must still come from its own edge
-    done = run(tmp_path, pulse(1.42, 1.71))
+    done = run(tmp_path, pulse(1.42, 1.69))
     assert done.returncode == 0, done.stdout + done.stderr
     assert figure(done.stdout, "rise_v") == pytest.approx(1.42, abs=0.003)
-    assert figure(done.stdout, "fall_v") == pytest.approx(1.71, abs=0.003)
+    assert figure(done.stdout, "fall_v") == pytest.approx(1.69, abs=0.003)
 
 
 def test_bgood_that_never_rises_fails(tmp_path):
-    done = run(tmp_path, "0 0 3m 0")
+    done = run(tmp_path, "0 0 9m 0")
     assert done.returncode != 0
     assert "rise_v" not in done.stdout
 
 
 def test_bgood_that_never_falls_fails(tmp_path):
     t_rise = up_time(1.5)
-    done = run(tmp_path, f"0 0 {t_rise:.9g} 0 {t_rise + 1e-9:.9g} 1.8 3m 1.8")
+    done = run(tmp_path, f"0 0 {t_rise:.9g} 0 {t_rise + 1e-9:.9g} 1.8 9m 1.8")
     assert done.returncode != 0
     assert "fall_v" not in done.stdout
 

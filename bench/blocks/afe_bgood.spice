@@ -1,5 +1,6 @@
-* afe_bias bias-good on a slow rail ramp and on rail dips
+* afe_bgood on a slow rail ramp and on rail dips
 .include $ROOT/spice/afe_bias.spice
+.include $ROOT/spice/afe_bgood.spice
 .param t_up=5m t_hold=0.1m t_gap=30u vdip=1.8 t_down=5m
 
 * Rail ramp with en tied to it, dips of 10 ns, 100 ns, 1 us and 0.5 us from 1.8 V, then the ramp down
@@ -12,7 +13,7 @@ vsupply rail 0 pwl(0 0 {t_up} 1.8
 rrail rail vdd 1
 ren vdd en 100
 
-* Reference inputs of the blocks as PMOS diodes
+* afe_bias feeds ib; its other sinks go to PMOS diodes like the blocks' inputs
 xdl ib_lna ib_lna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
 xdb ib_brg ib_brg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
 xdg ib_gain ib_gain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41
@@ -28,14 +29,15 @@ cl4 vref_brg 0 0.3p
 * Sequencer clear gate and wire
 cbg bgood 0 50f
 
-xdut vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg bgood afe_bias
+xbias vdd 0 en ib_brg ib_lna ib_gain ib_bufp ib_bufn ib_srv ib_inj vcm1 vcm2 vref_srv vref_brg ib_bg afe_bias
+xdut vdd 0 en ib_bg bgood afe_bgood
 
 .option method=gear
 .control
 save v(vdd) v(bgood)
 
 * Measure both thresholds on the slow ramp
-tran 20n 10.4m 0 2u
+tran 20n 10.4m 0 0.5u
 let half = v(bgood) - 0.5*v(vdd)
 meas tran t_06 when v(vdd)=0.6 rise=1
 meas tran t_rise when half=0 rise=1 from=t_06
