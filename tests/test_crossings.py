@@ -118,6 +118,33 @@ def test_csv_names_its_generator_and_each_row_its_pass(tmp_path):
     assert lines[2].endswith(",cd48d85,2026-12-16T10:22Z")
 
 
+def test_csv_says_which_passes_ran_the_wake_bench(tmp_path):
+    older = dict(row("34.0", "32.5", "35.5", crossing="tt", run=dict(commit="7eaef08", date="2026-12-10T08:00Z")),
+                 bench="wake", figure="error_mv")
+    newer = [row("34.2", "32.5", "35.5", crossing="ss_cold"), dict(row("1.52", "", "1.6"), bench="bgood_ramp")]
+    for rows in ([older] + newer, newer + [older]):
+        path = tmp_path / "crossings.csv"
+        crossings.write_csv(path, rows)
+        notes = [line for line in path.read_text().splitlines()[1:] if line.startswith("#")]
+        assert notes == ["# Pass 7eaef08 2026-12-10T08:00Z: 1 rows, with the wake bench, of wake",
+                         "# Pass cd48d85 2026-12-16T10:22Z: 2 rows, without the wake bench (skipped), of ac, bgood_ramp"]
+        assert sorted(crossings.read_csv(path), key=str) == sorted(rows, key=str)
+
+
+def test_rewrite_keeps_the_rows_and_runs_nothing(tmp_path, capsys):
+    path = tmp_path / "crossings.csv"
+    rows = [row("34.2", "32.5", "35.5", crossing="ss_cold")]
+    crossings.write_csv(path, rows)
+    assert crossings.main(["--rewrite", "--csv", str(path)]) == 0
+    assert crossings.read_csv(path) == rows
+    assert "without the wake bench" in capsys.readouterr().out
+
+
+def test_rewrite_of_a_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossings.main(["--rewrite", "--csv", str(tmp_path / "none.csv")])
+
+
 def test_csv_row_without_a_pass_is_refused(tmp_path):
     unstamped = row("34.0", "32.5", "35.5", run=dict(commit="", date=""))
     with pytest.raises(ValueError, match="name no pass"):

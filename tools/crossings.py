@@ -108,6 +108,20 @@ def write_csv(path, rows):
         writer.writeheader()
         for row in rows:
             writer.writerow({key: row.get(key, "") for key in COLUMNS})
+        for line in pass_notes(rows):
+            handle.write(f"# {line}\n")
+
+
+def pass_notes(rows):
+    """One line for each pass that the rows hold: its benches, and whether it ran the wake bench."""
+    order = {name: index for index, name in enumerate(BLOCK_BENCHES + CHAIN_BENCHES + ["wake"])}
+    lines = []
+    for (commit, date), count in passes(rows):
+        benches = sorted({row["bench"] for row in rows if (row["commit"], row["date"]) == (commit, date)},
+                         key=lambda name: (order.get(name, 99), name))
+        wake = "with the wake bench" if "wake" in benches else "without the wake bench (skipped)"
+        lines.append(f"Pass {commit} {date or '(no date)'}: {count} rows, {wake}, of {', '.join(benches)}")
+    return lines
 
 
 def stamp(root=kit.ROOT, now=None):
@@ -264,7 +278,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--out", default=str(kit.ROOT / "build/crossings"))
     parser.add_argument("--csv", default=str(kit.ROOT / "doc/crossings.csv"))
+    parser.add_argument("--rewrite", action="store_true", help="rewrite the table and its notes, running nothing")
     args = parser.parse_args(argv)
+    if args.rewrite:
+        rows = read_csv(args.csv)
+        write_csv(args.csv, rows)
+        for line in pass_notes(rows):
+            print(f"crossings: {line}")
+        return 0
 
     known = list(kit.CROSSINGS) + list(kit.CORNERS)
     for name in args.crossing:
