@@ -31,9 +31,9 @@ xgi1n starve sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 xgi2p fed starve vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xgi2n fed starve vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Headroom lock: a standard-Vt PMOS against a 0.26 uA copy of nbias
+* Headroom lock: a standard-Vt PMOS against a 0.13 uA copy of nbias
 * Below about 1.1 V the comparator's pair and loads run out of headroom, and its output is then undefined.
-* The lock opens between 1.0 and 1.25 V over the corners, below every falling threshold.
+* The lock opens where the standard-Vt PMOS carries the copy with the whole rail across it.
 xlkp headroom enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlkn headroom nbias vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=16 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xlko headroom enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -64,8 +64,8 @@ xgi3n run halt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 * Ra sets the temperature coefficient to zero near 27 C. The bleed Rb sets the threshold, and its lower
 * 20 units are shorted while the rail reads low, which gives about 40 mV of hysteresis. About 3 uA a
 * branch at tt, so that e1 and x2 settle within 0.15 us of en against the pair's gates.
-* The switch is 0.5 um long, because a 0.15 um pfet_01v8 leaks about 50 nA per um at ff_hot; its 0.2 kohm
-* at ss_cold and 1.40 V moves the threshold by about 2 mV.
+* The switch is 0.5 um long, because a 0.15 um pfet_01v8 leaks about 50 nA per um at ff_hot, and wide,
+* because its resistance adds to the 26 units above vt.
 xsw rs enb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6
 xrt rs vt vss bg_string26
 xrb vt hb vss bg_string104
@@ -89,13 +89,12 @@ xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Rail comparator, x2 against e1
 * An offset at its input moves the threshold about 13 times over, so the pair is large and split into
 * four quarters a side for a common centroid. The tail is twice nbias, 5 uA. Pair gm/ID 24,
-* nfet_01v8_lvt L4 tt: 31 nA/um, so its tail keeps 0.3 V at ss_cold with e1 at 0.8 V. Loads gm/ID 10,
-* pfet_01v8_lvt L4 tt: 0.16 uA/um. The loads' mismatch is five times the pair's, and undegenerated it
-* set a threshold sigma of 0.9% at ss_cold, so each side's sources sit on 32 units (54 kohm, 0.13 V),
-* which cuts their share by 2.3 times. The second stage is a quarter of a side's loads on four times
-* their resistance, against an eighth of the tail, so it balances with the pair. A full copy put 1 pF
-* on cx, and on a 1.8 V/ms ramp the comparator then lagged the rail by about 10 mV each way. The tail
-* current and the loads' short length keep the decision within 0.25 us of en at ss_cold.
+* nfet_01v8_lvt L4 tt: 31 nA/um, so its tail keeps 0.3 V at ss_cold with e1 at 0.8 V. Loads gm/ID 12,
+* pfet_01v8_lvt L8 tt: 78 nA/um. A load's VSG mismatch is five times the pair's VGS mismatch for equal
+* area, so the loads are 256 um2 a side. Degenerating smaller loads instead took 0.13 V of headroom, and
+* the comparator then read the rail as up at 1.25 V at sf and -40 C. The second stage is a quarter of a
+* side's loads against an eighth of the tail, so it balances with the pair. A full copy put 1 pF on cx,
+* and on a 1.8 V/ms ramp the comparator then lagged the rail by about 10 mV each way.
 xcta ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xcm1a cm e1 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xcm2a cx x2 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
@@ -105,18 +104,15 @@ xcm2c cx x2 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd
 xcm1c cm e1 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xcm1d cm e1 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xcm2d cx x2 ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xcl1a cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2a cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2b cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl1b cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2c cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl1c cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl1d cm cm ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl2d cx cm ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xco ok cx cs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs1 vdd ls1 vss bg_string32
-xrs2 vdd ls2 vss bg_string32
-xrso vdd cs vss bg_string128
+xcl1a cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl2a cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl2b cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl1b cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl2c cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl1c cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl1d cm cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl2d cx cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xco ok cx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcs ok nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Hold the comparator at rail low until the core, the headroom and the reference branches are there
 xchx cx run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -212,11 +208,6 @@ xs2 m1 b sub bg_string16
 xs1 a m1 sub bg_string32
 xs2 m1 b sub bg_string32
 .ends bg_string64
-
-.subckt bg_string128 a b sub
-xs1 a m1 sub bg_string64
-xs2 m1 b sub bg_string64
-.ends bg_string128
 
 .subckt bg_string11 a b sub
 xs1 a m1 sub bg_string8
