@@ -156,6 +156,35 @@ The 1 ms ramp at ff_hot missed for another reason. With the buffered receiver it
 
 Three failures were met on the way. With the count gated by the synchroniser at 11, synthesis built ready from the next-state logic, a path that can pulse at the step into slow mode, where a pulse inside a clock high phase would make a second rising edge in the clock receiver. With the clear among ready's terms, synthesis builds it as a tree that reads each flop once, and the sequencer bench checks that on the netlist of every build (`ready_faults`). With the count gated by the synchroniser's last flop alone, 18 states with the synchroniser at 10 showed fast for one cycle before they restarted, so the count needs the synchroniser at 11. In the testbenches, the power-up case first checked outputs while its inputs were still unknown, and now starts the clock after the supply ramp.
 
+**Bias-good with a rail reference of its own.** Bias-good, its comparator and its rail reference are the leaf cell `afe_bgood`. It takes one more 10 uA sink of `afe_bias` (ib_bg) into a PMOS diode of its own, the size of the core's xp1, so every copy that the old circuit took from the core keeps its ratio: the core-running sense, the headroom lock, the comparator's bias and the stretch node's two charge currents. The comparator no longer compares a divider with vbg. A PMOS switched by en feeds the rail through 26 res_high_po units (1.7 kohm each) to a node vt. From vt a bleed of 104 units runs to ground, with 20 more units below it that are shorted while the rail reads low, and two branches of 62 units each, one into a vertical PNP and the other through 11 units into eight PNPs, each drawn on its own. The branch currents are equal exactly when the drop on the 11 units equals the PNPs' difference, ΔVBE = UT ln 8, so a comparator between the 1x emitter and the top of the 11 units sees the sign of the rail against a threshold of (1 + Rt/Rb)·VEB + ((1 + Rt/Rb)·Ra + 2·Rt)·ΔVBE/R1. That is a bandgap sum whose terms are all ratios of resistor units, and the 62 units of Ra set its temperature coefficient to zero near 27 °C. The branches are fed from the rail, so they have only one operating point and need no start-up circuit of their own. The rail condition is still ANDed with a sense of the 1x emitter above an NMOS threshold, so the comparator is never judged while its inputs carry no current, and with the core sense and the headroom lock it holds bgood low. The comparator's pair is nfet_01v8_lvt, four 20/4 devices a side in a common centroid, its loads are four 8/8 pfet_01v8_lvt a side, and its tail takes 5 uA. It works open loop, so it adds no loop to the stability row. The stretch node, arming latch, first-rise charge and output taper are as before. A 20 us transient of the cell fed from afe_bias, with a probe on the cell's own supply (a scratch deck, not kept as a bench), gives 36.6 uA at tt with en high, the 10 uA of ib_bg included, and 9.8 nA at ff_hot and 1.98 V with en low.
+
+The figures below are from the schematic. The thresholds come from `bench/bgood_ramp.spice`, which ramps the rail through its 1 ohm at 0.1 V/ms from 1.3 to 1.7 V and back with en tied to it, with afe_bgood fed from afe_bias (`signoff sim signoff/afe.toml bgood_ramp -j 2 --samples 20`). The delay comes from `bench/bgood.spice`, which wakes the part from power-down at 1.62 V through the rail's 1 ohm with the chain's 4 mA switched on with en (`signoff sim signoff/afe.toml bgood -j 2 --samples 10`).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rising threshold | 1.525 V | 1.525 V | 1.521 V |
+| Falling threshold | 1.486 V | 1.483 V | 1.484 V |
+| Rising threshold, 20 mismatch samples | not run | 1.507 to 1.543 V | 1.506 to 1.537 V |
+| Falling threshold, 20 mismatch samples | not run | 1.465 to 1.501 V | 1.469 to 1.499 V |
+| Sigma of both thresholds under mismatch | not run | 0.62% | 0.55% |
+| Delay after en | 0.652 us | 0.888 us | 0.492 us |
+| Delay after en, 10 mismatch samples | 0.629 to 0.675 us | 0.841 to 0.926 us | not run |
+| Startup row, bias currents within 5% (`signoff sim signoff/afe.toml startup -j 2`) | 0.325 us | 0.522 us | 0.227 us |
+
+At the 24 crossings (schematic, `doc/crossings.csv`, which names the pass of each row) the rising threshold spans 1.519 to 1.525 V and the falling one 1.480 to 1.485 V, against 1.60 and 1.40 V. `make crossings CROSSINGS_ARGS="--skip-wake --jobs 2"` ran every bench but the wake bench at dd4010d. Its bgood_ramp and startup rows were then replaced after the comparator's loads changed, by `tools/crossings.py --skip-wake --jobs 1 --only bgood_ramp` at bbf7bc0 and `--only startup` (two jobs) at d09de98. The wake runs were skipped, so the table's wake rows are those of an earlier, unrecorded pass. Because the cell takes only one more copy of the core current, afe_bias's own figures there did not move: ib_gain_ua is unchanged at every crossing, the references within 0.003%, and the startup row stays at 0.52 us at most (sf, high passives, 1.62 V, -40 °C). The power bench at tt (`signoff sim signoff/afe.toml power --corner tt -j 1`, LNA and servo OTA extracted) gives 0.0061 uA asleep and 2.028 mA awake, against 0.006 uA and 2.00 mA before.
+
+The block testbench `bench/blocks/afe_bgood.spice` (`python3 tools/runblock.py bench/blocks/afe_bgood.spice --corner tt`, and at ss_cold; schematic) gives thresholds of 1.527 and 1.486 V at tt and 1.526 and 1.483 V at ss_cold on its 5 ms ramps, and bgood stays below 37 mV from 0.6 V to the thresholds both ways. Its dips of 10 ns to 1 us to 10 mV below the falling threshold now give no low pulse at all at either corner, where the old comparator gave pulses of at least 2.2 us for the 0.5 and 1 us dips. At 10 mV of rail the new comparator sees about 0.8 mV and does not decide within 1 us, so this bench no longer exercises the stretch's shortest pulse. The brown-out bench, whose rail falls by 0.6 V/us, was not run with the new cell.
+
+Seven failures were met while the cell was built.
+
+- On a ramp of 1.8 V/ms the thresholds read 54 mV apart where the divider gives 40 mV. The comparator lagged the rail by about 10 mV each way, because its second stage, a full copy of one side's loads, put 1 pF on cx against a differential current of a few nA. The second stage is now a quarter of a side, and the ramp bench moves at 0.1 V/ms near the thresholds, where the lag is about 1 mV.
+- With 1 uA in each branch and a 1.25 uA tail the delay after en was 1.21 us at ss_cold. The pair's gates on the 340 kohm branches took 0.37 us to settle, and the comparator another 0.4 us. The branches now carry about 3 uA on 1.7 kohm units and the tail 5 uA, which gave 0.835 us, and 0.888 us with the final loads. The delay's margin at ss_cold under mismatch is 74 ns.
+- The threefold branch current raised VEB by UT ln 3, which moved the threshold up by 40 mV and turned its temperature coefficient positive (22 mV from -40 to 85 °C at tt on the resistor and PNP network alone). Ra went from 70 to 62 units and the bleed from 110 and 15 to 104 and 20 units.
+- With loads of four 4/4 devices a side the thresholds had a sigma of 0.94% at ss_cold. Sixteen fixed-seed samples of the devices alone at ss_cold gave 2.1 mV of VSG difference between the two sides' loads against 0.4 mV of VGS difference between the two sides of the pair, and twelve samples of the resistor and PNP network alone gave 0.11%. Degenerating each side's loads with 54 kohm brought the sigma to 0.57%, but see the next item.
+- With the degenerated loads bgood rose for 1.3 us at 1.25 V on the 13 V/ms part of the ramp at sf with both passive extremes at -40 °C (`make crossings`, pass dd4010d). The headroom lock, a standard-Vt PMOS that is fast at sf, had opened at 1.21 V, while the degeneration's 0.13 V left the pair's drains 0.06 V above its tail, so the comparator's output was undefined. The loads are now four 8/8 devices a side without degeneration, which leaves the pair 0.25 V there at the same mismatch share. The sigma is then 0.62% at ss_cold and 0.55% at ff_hot.
+- On the ramp bench the arming latch flipped at the comparator's edge with bgood low, so the first rise waited about 3 us for the 30 nA copy. The flip comes and goes with the time step: a 200 us ramp through the threshold at tt flips with steps of 0.5 us and not with steps of 20 ns, so it is the simulator's, like the sequencer's flops in "Flops that flipped in the transient". At 0.1 V/ms it moves the rising threshold by at most 0.3 mV, so the bench keeps its 0.5 us steps.
+- The ramp bench first counted the fall of the rail below 0.6 V as a fall of bgood, so a bgood that never fell passed. It now counts edges only while the rail is above 0.6 V, and its tests hold a bgood that never falls, never rises, or pulses early to a failure.
+
 ## Sequencer verification and flow
 
 **Unknown outputs of the RTL after power-up.** The RTL clears its flops on the falling edge of en, as asynchronous resets are written. An Icarus run that holds en low from time zero with the clock stopped has no such edge, so the RTL's outputs stayed unknown for good, even after en rose. The netlist's flop models clear on the level, as the silicon does. Both testbenches therefore start with en unknown for a 100 to 200 ns supply ramp and then drive it low, which is how a microcontroller's pin comes up. The reset test then reads no unknown output on the RTL or the netlist, with the clock stopped low, stopped high or running.
