@@ -118,6 +118,33 @@ def test_csv_names_its_generator_and_each_row_its_pass(tmp_path):
     assert lines[2].endswith(",cd48d85,2026-12-16T10:22Z")
 
 
+def test_csv_says_which_passes_ran_the_wake_bench(tmp_path):
+    older = dict(row("34.0", "32.5", "35.5", crossing="tt", run=dict(commit="7eaef08", date="2026-12-10T08:00Z")),
+                 bench="wake", figure="error_mv")
+    newer = [row("34.2", "32.5", "35.5", crossing="ss_cold"), dict(row("1.52", "", "1.6"), bench="bgood_ramp")]
+    for rows in ([older] + newer, newer + [older]):
+        path = tmp_path / "crossings.csv"
+        crossings.write_csv(path, rows)
+        notes = [line for line in path.read_text().splitlines()[1:] if line.startswith("#")]
+        assert notes == ["# Pass 7eaef08 2026-12-10T08:00Z: 1 rows, with the wake bench, of wake",
+                         "# Pass cd48d85 2026-12-16T10:22Z: 2 rows, without the wake bench (skipped), of ac, bgood_ramp"]
+        assert sorted(crossings.read_csv(path), key=str) == sorted(rows, key=str)
+
+
+def test_rewrite_keeps_the_rows_and_runs_nothing(tmp_path, capsys):
+    path = tmp_path / "crossings.csv"
+    rows = [row("34.2", "32.5", "35.5", crossing="ss_cold")]
+    crossings.write_csv(path, rows)
+    assert crossings.main(["--rewrite", "--csv", str(path)]) == 0
+    assert crossings.read_csv(path) == rows
+    assert "without the wake bench" in capsys.readouterr().out
+
+
+def test_rewrite_of_a_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossings.main(["--rewrite", "--csv", str(tmp_path / "none.csv")])
+
+
 def test_csv_row_without_a_pass_is_refused(tmp_path):
     unstamped = row("34.0", "32.5", "35.5", run=dict(commit="", date=""))
     with pytest.raises(ValueError, match="name no pass"):
@@ -200,6 +227,26 @@ def test_chain_limits_come_from_the_locked_file():
     assert by_name[("startup", "settle_us")].high == 5.0
     assert by_name[("wake", "error_mv")].high == 20
     assert (by_name[("startup", "vref_brg_v")].low, by_name[("startup", "vref_brg_v")].high) == (0.45, 0.55)
+
+
+def test_bias_good_thresholds_hold_at_every_crossing():
+    limits, _ = crossings.load_limits()
+    by_name = {(limit.bench, limit.figure): limit for limit in limits}
+    rise, fall = by_name[("bgood_ramp", "rise_v")], by_name[("bgood_ramp", "fall_v")]
+    assert (rise.low, rise.high) == (None, 1.60)
+    assert (fall.low, fall.high) == (1.40, None)
+    assert crossings.judge(1.61, rise.low, rise.high) == "missed" and crossings.judge(1.55, rise.low, rise.high) == "met"
+    assert crossings.judge(1.39, fall.low, fall.high) == "missed" and crossings.judge(1.49, fall.low, fall.high) == "met"
+    jobs = crossings.plan(["fs_low_1v62_hot"], [], True, {"startup": {"post": ""}})
+    assert {"bgood_ramp", "startup", "ac"} <= {job["bench"] for job in jobs}
+
+
+def test_a_limit_on_an_unknown_bench_is_refused(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[ranges]\nvdd = [1.62]\ntemp = [85]\n[passives]\nss = ["low"]\n'
+                    '[[limit]]\nbench = "bgood_rampp"\nfigure = "rise_v"\nmax = 1.6\nreason = "typo"\n')
+    with pytest.raises(RuntimeError, match="unknown bench"):
+        crossings.load_limits(crossings_path=path)
 
 
 def test_a_block_limit_without_a_reason_is_refused(tmp_path):

@@ -33,7 +33,7 @@ MAX_JOBS = 3
 # One short testbench for each block
 BLOCK_BENCHES = ["afe_bias_refs", "afe_sensor_bias_ac", "afe_lna_ac", "afe_gain_ac", "afe_buffer_ac",
                  "afe_servo_ota", "afe_servo_inj"]
-CHAIN_BENCHES = ["ac", "startup"]
+CHAIN_BENCHES = ["ac", "startup", "bgood_ramp"]
 WAKE_PARAMETERS = {"servo_start": 1}
 
 
@@ -109,6 +109,20 @@ def write_csv(path, rows):
         writer.writeheader()
         for row in rows:
             writer.writerow({key: row.get(key, "") for key in COLUMNS})
+        for line in pass_notes(rows):
+            handle.write(f"# {line}\n")
+
+
+def pass_notes(rows):
+    """One line for each pass that the rows hold: its benches, and whether it ran the wake bench."""
+    order = {name: index for index, name in enumerate(BLOCK_BENCHES + CHAIN_BENCHES + ["wake"])}
+    lines = []
+    for (commit, date), count in passes(rows):
+        benches = sorted({row["bench"] for row in rows if (row["commit"], row["date"]) == (commit, date)},
+                         key=lambda name: (order.get(name, 99), name))
+        wake = "with the wake bench" if "wake" in benches else "without the wake bench (skipped)"
+        lines.append(f"Pass {commit} {date or '(no date)'}: {count} rows, {wake}, of {', '.join(benches)}")
+    return lines
 
 
 def stamp(root=kit.ROOT, now=None):
@@ -178,9 +192,9 @@ def load_limits(limits_path=kit.LIMITS, crossings_path=kit.CROSSINGS_FILE, confi
     for name, low, high in windows:
         limits.append(Limit("startup", f"{name}_v", float(low), float(high)))
 
-    # Block rows
+    # Block rows, and the rows of the project's own chain benches
     for entry in own.get("limit", []):
-        if entry["bench"] not in BLOCK_BENCHES:
+        if entry["bench"] not in BLOCK_BENCHES + CHAIN_BENCHES:
             raise RuntimeError(f"{crossings_path}: limit on unknown bench {entry['bench']}")
         if "reason" not in entry:
             raise RuntimeError(f"{crossings_path}: limit {entry['bench']}.{entry['figure']} has no reason")
@@ -265,7 +279,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--out", default=str(kit.ROOT / "build/crossings"))
     parser.add_argument("--csv", default=str(kit.ROOT / "doc/crossings.csv"))
+    parser.add_argument("--rewrite", action="store_true", help="rewrite the table and its notes, running nothing")
     args = parser.parse_args(argv)
+    if args.rewrite:
+        rows = read_csv(args.csv)
+        write_csv(args.csv, rows)
+        for line in pass_notes(rows):
+            print(f"crossings: {line}")
+        return 0
 
     known = list(kit.CROSSINGS) + list(kit.CORNERS)
     for name in args.crossing:
