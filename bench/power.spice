@@ -16,6 +16,9 @@ xdut vdd_chip 0 clk en inp inn brg_pin outp outn ready afe_core
 .tran 20n 70u 0 0.2u
 .control
 run
+
+* Print the analysis time and time points for the record of the pass's time
+rusage time tranpoints
 meas tran sleep avg i(vpin) from=5u to=19u
 meas tran awake avg i(vpin) from=55u to=65u
 meas tran bridge avg i(vsense) from=55u to=65u

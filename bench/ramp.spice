@@ -36,6 +36,9 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .control
 save outp outn ready rail xdut.xanalog.vc xdut.bgood
 run
+
+* Print the analysis time and time points for the record of the pass's time
+rusage time tranpoints
 wrdata ramp.dat v(outp) v(outn) v(rail) v(ready)
 wrdata servo.dat v(xdut.xanalog.vc) v(xdut.bgood)
 .endc

@@ -18,6 +18,9 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .control
 save outp outn inp inn
 run
+
+* Print the analysis time and time points for the record of the pass's time
+rusage time tranpoints
 wrdata read.dat v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -24,6 +24,9 @@ xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 .control
 save outp outn ready vdd clk xdut.xanalog.vc
 run
+
+* Print the analysis time and time points for the record of the pass's time
+rusage time tranpoints
 wrdata wake.dat v(outp) v(outn)
 wrdata servo.dat v(xdut.xanalog.vc)
 wrdata pins.dat v(clk) v(ready)
