@@ -92,7 +92,7 @@ doc/plots/afe_servo_ota_layout.png: build/layout/afe_servo_ota.gds layout/plot.p
 
 # Datasheet curves of the chain with the drawn blocks extracted, from signoff sim runs
 CURVES := build/curves
-SOURCE = extracted LNA and servo OTA, signoff sim at $(COMMIT)
+SOURCE = extracted LNA, servo OTA and sequencer, signoff sim at $(COMMIT)
 
 curves: build
 	rm -rf $(CURVES)
@@ -132,9 +132,11 @@ records: build
 # Power-up on rail ramps of 100 us and 1 ms with en tied to the rail, at every corner, written to
 # doc/records/powerup_ramps.csv with the commit that ran it, failures too. The sign-off runs the 10 us
 # ramp; a 1 ms run takes about an hour of CPU time.
+POWERUP_JOBS ?= 6
+
 powerup: build
 	rm -rf build/powerup
-	status=0; signoff sim signoff/afe.toml ramp --samples 0 --at t_ramp=1e-4,1e-3 --out build/powerup || status=$$?; \
+	status=0; signoff sim signoff/afe.toml ramp --samples 0 --at t_ramp=1e-4,1e-3 -j $(POWERUP_JOBS) --out build/powerup || status=$$?; \
 	{ echo "# make powerup: signoff sim signoff/afe.toml ramp --at t_ramp=1e-4,1e-3, $(SOURCE), exit status $$status"; \
 	  cat build/powerup/spec/values.csv; } > doc/records/powerup_ramps.csv; exit $$status
 
@@ -153,11 +155,25 @@ test: build unit signoff
 unit: deps kit
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations take a few minutes each on one core, so they run beside the front end's,
+# which keeps every core busy only until its last long runs; each log is printed when all have ended
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: deps kit flow-home
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '^signoff/afe\.toml$$'); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	echo "signoff run signoff/afe.toml"; signoff run signoff/afe.toml; echo $$? > $(SIGNOFF_LOGS)/afe.status; \
+	wait; status=0; \
+	for log in $(SIGNOFF_LOGS)/*.log; do \
+	  name=$$(basename $$log .log); echo "signoff run signoff/$$name.toml"; cat $$log; \
+	done; \
+	for result in $(SIGNOFF_LOGS)/*.status; do \
+	  code=$$(cat $$result); [ "$$code" = 0 ] || { echo "signoff: $$(basename $$result .status) ended with exit status $$code"; status=1; }; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

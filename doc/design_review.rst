@@ -3,7 +3,7 @@ Design review of athmr-afe
 
 The plan was reviewed against the specification before design work started, by reviewers who had no part in it. Each row is a failing case that was shown by hand, the fix that the design carries, and the check that covers it. The state says whether that check runs in CI now.
 
-Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``). Rows L1 onwards are failures met while the sequencer's verification, its flow and the model were built, which the plan had not foreseen. Row H1 is a case outside the project's benches, a power-up with en tied high, and rows B1 to B4 come from the review of the plan's repair of it. Rows V2 to V7 come from a review of the signed-off design, which read the netlists, benches, model and documents against the specification and reran six short simulations on a copy.
+Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``). Rows L1 onwards are failures met while the sequencer's verification, its flow and the model were built, which the plan had not foreseen. Row H1 is a case outside the project's benches, a power-up with en tied high, and rows B1 to B4 come from the review of the plan's repair of it. Rows T1 to T3, C1 and C2 come from the review of the plan's repair of the bias-good threshold and of the chip benches' sequencer, made by reading the plan, ngspice's co-simulation interface and the kit's cell netlist. Rows V2 to V7 come from a review of the signed-off design, which read the netlists, benches, model and documents against the specification and reran six short simulations on a copy.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,36 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - Every fall of bias-good is stretched to at least 1 us by a 30 nA recharge of a 133 fF node into a Schmitt trigger, armed once bias-good has been high.
      - ``bench/blocks/afe_bias_bgood.spice`` (dips of 10 ns and 100 ns give no pulse, dips of 0.5 and 1 us give at least 2.2 us at every corner); ``brownout_error`` (5 us dip to 1.0 V)
      - covered on the bias block. A bench of the sequencer's cells with dips at the threshold was not run
+   * - T1
+     - bias-good's rising threshold followed vbg, the core's reference node: 1.616 V at fs with low passives at 85 °C, and 1.646 V in a mismatch sample at ff_hot. Such a part on a 1.62 V rail, less the 4 mV that the chain draws through the rail's 1 ohm, never leaves its clear and never wakes.
+     - high
+     - bias-good moves into ``afe_bgood`` with a rail detector of its own. Two PNP branches hang on a res_high_po divider of the rail, one into one PNP and one through 11 units into eight, so their currents are equal exactly when the rail equals a bandgap sum of VEB and ΔVBE terms whose weights are ratios of resistor units. A comparator with four 20/4 devices a side in a common centroid decides the sign. The thresholds are 1.521 to 1.525 V rising and 1.483 to 1.486 V falling at the three corners, 1.519 to 1.525 V and 1.480 to 1.485 V at the 24 crossings, and 1.506 to 1.543 V and 1.465 to 1.501 V in 20 samples at ff_hot and at ss_cold (schematic).
+     - ``bgood_rise_threshold`` and ``bgood_fall_threshold`` at every corner, and their ``_mismatch`` rows with 20 fixed-seed samples at ff_hot and ss_cold (``bench/bgood_ramp.spice``, 0.1 V/ms through the thresholds); ``make crossings`` (``doc/crossings.csv``)
+     - covered
+   * - T2
+     - A two-branch ΔVBE reference that rests with both branches off compares the divided rail with 0 V, so the rail reads as good and bias-good follows the core sense alone, which rises near 0.95 V.
+     - medium
+     - The two branches are fed from the rail through resistors, not from a current loop, so they have one operating point and need no start-up circuit. The rail condition is still ANDed with a sense of the 1x branch's emitter, with the core sense and with the headroom lock, so the comparator is never judged while its inputs carry no current.
+     - ``startup``, with afe_bgood started from 0 V on both branches, the comparator's tail and the stretch node, which fails unless bias-good rises
+     - covered
+   * - T3
+     - With bias-good in its own cell, nothing held its delay after en. A part whose bias-good rises late still puts ready inside the wake bench's window, while the slow tail then has less than 5 us before the wake row counts.
+     - medium
+     - The delay rows stay on afe_bgood, woken from power-down at 1.62 V through the rail's 1 ohm with the chain's 4 mA switched on with en. The new comparator takes 0.49 to 0.89 us at the three corners.
+     - ``bgood_delay`` at every corner; ``bgood_delay_mismatch`` with 10 samples at tt and at ss_cold (0.63 to 0.93 us, 74 ns of margin at ss_cold)
+     - covered
+   * - C1
+     - A sequencer co-simulated in Icarus starts cleared, so the ramp and brown-out benches would pass a sequencer whose clear comes from en alone, which is H1.
+     - high
+     - The ramp and brown-out benches keep the sequencer as transistors, extracted from its routed layout. The clear from en alone is kept as ``tests/faults/sequencer_clear_en_only.patch``.
+     - A recorded run of the patch at tt (design notes, "Clear from en alone"): the 10 us ramp passes it, because the rail is up before the mid phase starts, while the 100 us ramp (615 mV) and the brown-out (ready high through the dip, 5.92 us below 1.37 V) fail it
+     - covered by the brown-out rows. The patch is not a fault of the sign-off, and its runs were made on the build before afe_bgood, with the kit cells' bare netlist
+   * - C2
+     - The transistor sequencer had no junction areas or wiring, against the rule for schematics, and ngspice flipped its latches where nothing changed unless step markers bounded the step, which doubled every chip run.
+     - medium
+     - The sequencer is drawn by the flow, and every chip bench and ``make demo`` simulate it as extracted from its routed GDS, capacitance only (856 MOSFETs and 545 fF of wiring). Runs without markers on the extracted block still miscounted in the wake at tt (ready a cycle late) and in the brown-out at ff_hot after the dip, so the wake, read and power benches keep their 100 ns marker for as long as their clock runs and the brown-out keeps markers after the dip. The ramp runs without markers. The wake benches stop the clock four cycles after ready.
+     - ``signoff/afe_sequencer.toml`` (DRC in Magic and KLayout, LVS with tap and fill cells, ``clock_to_preset``); the marker runs in the design notes ("Drawn sequencer")
+     - covered
    * - V2
      - The wake rows ran one imbalance sign. With the other sign, vc settles near 0.13 V, close to the floor of the servo OTA's nanoampere mirror.
      - medium

@@ -135,3 +135,54 @@ def test_rail_that_ends_exactly_at_the_level_reaches_it_at_the_ramp_end(tmp_path
     done = run(write(tmp_path / "r.dat", *ramp_wave(top=1.62)))
     assert done.returncode == 0, done.stderr
     assert figure(done.stdout, "rail_up_us") == pytest.approx(10.0, abs=0.01)
+
+
+def shallow_dip(drop=None, residual=0.004):
+    """Rail at 1.8 V with a dip to 1.55 V from 40 to 46 us, ready high from 20 us, and an output that is
+    residual off its final value during the dip."""
+    time = grid()
+    rail = np.where((time >= 40e-6) & (time < 46e-6), 1.55, 1.8)
+    final = 0.012
+    difference = np.where((time >= 40e-6) & (time < 50e-6), final + residual, final)
+    ready = np.where(time >= 20e-6, rail, 0.0)
+    if drop:
+        ready = np.where((time >= drop[0]) & (time < drop[0] + drop[1]), 0.0, ready)
+    return time, 0.5 + difference / 2, 0.5 - difference / 2, rail, ready
+
+
+def test_shallow_dip_reads_its_error_and_no_drop(tmp_path):
+    print("powerup: a dip that does not clear reads its error and no drop of ready")
+    done = run(write(tmp_path / "d.dat", *shallow_dip()), "--hold")
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "error_mv") == pytest.approx(4.0, abs=0.1)
+    assert figure(done.stdout, "ready_low_us") == 0
+    assert figure(done.stdout, "rail_min_v") == pytest.approx(1.55, abs=1e-4)
+
+
+def test_shallow_dip_error_of_the_other_sign(tmp_path):
+    done = run(write(tmp_path / "d.dat", *shallow_dip(residual=-0.009)), "--hold")
+    assert figure(done.stdout, "error_mv") == pytest.approx(9.0, abs=0.1)
+
+
+def test_shallow_dip_times_a_drop_of_ready(tmp_path):
+    print("powerup: ready that falls in the dip is timed")
+    done = run(write(tmp_path / "d.dat", *shallow_dip(drop=(41e-6, 3e-6))), "--hold")
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "ready_low_us") == pytest.approx(3.0, abs=0.03)
+
+
+def test_shallow_dip_error_counts_from_after_enable(tmp_path):
+    # An error before 26 us (en at 1 us, 25 us after) is not counted, one at 30 us is
+    time, outp, outn, rail, ready = shallow_dip(residual=0.0)
+    early = (time >= 10e-6) & (time < 20e-6)
+    outp = np.where(early, outp + 0.05, outp)
+    assert figure(run(write(tmp_path / "a.dat", time, outp, outn, rail, ready), "--hold").stdout, "error_mv") < 0.1
+    late = (time >= 30e-6) & (time < 32e-6)
+    outp = np.where(late, outp + 0.01, outp)
+    assert figure(run(write(tmp_path / "b.dat", time, outp, outn, rail, ready), "--hold").stdout, "error_mv") == pytest.approx(10.0, abs=0.1)
+
+
+def test_shallow_dip_with_ready_never_high_fails(tmp_path):
+    time, outp, outn, rail, _ = shallow_dip()
+    assert run(write(tmp_path / "d.dat", time, outp, outn, rail, np.zeros_like(time)), "--hold").returncode != 0
+    assert run(tmp_path / "none.dat", "--hold").returncode != 0

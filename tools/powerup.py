@@ -52,6 +52,29 @@ def ready_rise(time, rail, ready, after):
     return float(time[low[-1] + 1])
 
 
+def ready_drop(time, rail, ready, floor):
+    """Seconds during which ready is low after its first rise, counted while the rail is above floor."""
+    high = ready > rail / 2
+    if not np.any(high):
+        raise measure.MeasureError("ready never rises")
+    first = np.nonzero(high)[0][0]
+    low = ~high & (rail >= floor)
+    low[:first] = False
+    width = np.gradient(time)
+    return float(np.sum(width[low]))
+
+
+def hold_figures(time, outp, outn, rail, ready, args):
+    """A dip that must not clear the sequencer: the error from --after past --enable, and ready's drop."""
+    start = measure.seconds(args.enable) + measure.seconds(args.after)
+    error, final = measure.wake_error(time, outp - outn, start, measure.seconds(args.final))
+    drop = ready_drop(time, rail, ready, args.floor)
+    print(f"rail_min_v = {float(np.min(rail[time >= start])):.4f}")
+    print(f"ready_low_us = {drop * 1e6:.4f}")
+    print(f"final_mv = {final * 1e3:.4f}")
+    print(f"error_mv = {error * 1e3:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", help="wrdata file of outp, outn, the supply rail and ready")
@@ -60,10 +83,16 @@ def main(argv=None):
     parser.add_argument("--final", default="0.1m", help="window at the end whose mean is the final value")
     parser.add_argument("--ready-below", type=float, default=1.45, help="rail below which ready must be low")
     parser.add_argument("--floor", type=float, default=0.6, help="rail below which no logic level is judged")
+    parser.add_argument("--hold", action="store_true",
+                        help="a dip that must not clear the sequencer: ready stays high and the error counts from --after past --enable")
+    parser.add_argument("--enable", default="1u", help="time of en, with --hold")
     args = parser.parse_args(argv)
 
     try:
         time, (outp, outn, rail, ready) = measure.load(args.file, 4)
+        if args.hold:
+            hold_figures(time, outp, outn, rail, ready, args)
+            return 0
         up = rail_up(time, rail, args.rail)
         error, final = measure.wake_error(time, outp - outn, up + measure.seconds(args.after), measure.seconds(args.final))
         early = ready_early(time, rail, ready, args.floor, args.ready_below)

@@ -56,8 +56,8 @@ echo "rise_v = $&rise_v"
 echo "fall_v = $&fall_v"
 echo "low_max_v = $&low_max_v"
 
-* Dip 10 mV below the falling threshold after a short ramp
-let dip = fall_v - 0.01
+* Dip 150 mV below the falling threshold after a short ramp
+let dip = fall_v - 0.15
 set dip_v = "$&dip"
 alterparam vdip = $dip_v
 alterparam t_up = 20u
