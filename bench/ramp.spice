@@ -4,9 +4,11 @@
 .param imbalance=0.0108 bridge_noise=1 t_ramp=10u
 
 * The clock runs from the rail at 0.6 V, below which neither the GPIO stage nor the receiver can switch,
-* to 45 us after the rail reaches 1.62 V, twice the sequence's 21 us from bias-good. The extracted
-* sequencer counts correctly here without a step marker.
-.param t_marker={t_ramp*min(1, 1.62/vdd)+40e-6}
+* to 45 us after the rail reaches 1.62 V, twice the sequence's 21 us from bias-good. The step marker runs
+* while the sequencer can count, from the rail at 1.40 V, below bias-good's falling threshold at every
+* corner, to t_marker in 50 ns steps, and in 100 ns steps to the end of the clock. Without it, at ss_cold,
+* bias-good rose 6 us late and the extracted sequencer restarted in the transient, so ready never came.
+.param t_marker_start={t_ramp*1.40/vdd} t_marker={t_ramp*min(1, 1.62/vdd)+40e-6}
 .param t_clk={t_ramp*0.6/vdd} clock_cycles={floor((t_marker-t_clk+5e-6)*1e6)}
 
 * Rail shared with the CPU, from 0 V to the corner's supply in t_ramp
@@ -30,7 +32,13 @@ cadcn outn 0 5p
 vsig inp bp dc 0
 xdut vdd 0 clk en inp inn brg outp outn ready afe_core
 
-* KLU as in the wake bench; the clock sets the step while it runs, the 3 ms tail only the servo
+* Time-step markers: 50 ns from t_marker_start to t_marker, then 100 ns to the end of the clock
+vstep step_marker 0 pulse(0 1 {t_marker_start} 1n 1n 23n 50n {20*(t_marker-t_marker_start)*1e6})
+rstep step_marker 0 1meg
+vhold hold_marker 0 pulse(0 1 {t_marker} 1n 1n 48n 100n {10*(t_clk+clock_cycles*1e-6-t_marker)*1e6})
+rhold hold_marker 0 1meg
+
+* KLU as in the wake bench; the markers set the step while the clock runs, the 3 ms tail only the servo
 .option klu
 .tran 20n {t_ramp+3m} 0 5u
 .control
