@@ -134,17 +134,17 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - high
      - afe_bias has a bias-good output that clears the sequencer beside en, and the sequencer leaves any state that a clear did not reach, with ready only in its end state.
      - ``powerup_error`` and ``powerup_ready`` (``bench/ramp.spice``, a 10 us ramp with en tied to the rail and the clock running, at every corner; 100 us and 1 ms ramps in ``make powerup``); ``brownout_error`` and ``brownout_ready``; ``logic_bench`` and ``logic_reset``
-     - covered for the 10 us ramp and the brown-out at the three corners. The ff_hot restarts were the simulator's flops flipping under long time steps (design notes, "Flops that flipped in the transient"), and the benches now bound the step. ``make powerup`` was not run on this build; the 1 ms ramp at ff_hot asserted ready while the rail still rose (20.4 mV at 7f18f06), which stays open in ``signoff/pending``
+     - covered for the 10 us ramp and the brown-out at the three corners, on the extracted sequencer. The restarts that runs showed were the simulator's flops flipping under long time steps (design notes, "Flops that flipped in the transient" and "Ramp without markers at ss_cold"), and the benches bound the step where a run showed it was needed. With the servo capacitor to vf the 1 ms ramp at ff_hot gives 5.99 mV (20.4 mV before), but ``make powerup`` has no finished run on this build, which stays open in ``signoff/pending``
    * - B1
      - A bias-good from the core current alone rises at 0.92 to 1.05 V, so on a 1 ms ramp the whole sequence runs before the chain works, and ready stands over a wrong output for milliseconds.
      - high
      - bias-good also needs a rail comparator against vbg, rising near 1.50 V and falling near 1.45 V, and a headroom lock below it. The comparator is switched off with en.
-     - ``powerup_ready`` and ``powerup_error`` at every corner; ``bench/blocks/afe_bias_bgood.spice`` (5 ms ramp up and down: 1.447 to 1.569 V rising, 1.408 to 1.531 V falling at the three corners); ``sleep_current``
-     - covered at the locked corners. The threshold follows vbg, and reaches 1.616 V at fs, low passives and 85 °C and up to 1.646 V in mismatch samples at ff_hot, which stays open in ``signoff/pending``
+     - ``powerup_ready`` and ``powerup_error`` at every corner; the threshold rows of T1; ``sleep_current``
+     - covered. The comparator against vbg reached 1.616 V at fs, low passives and 85 °C and 1.646 V in a mismatch sample, which T1 repairs
    * - B2
      - The sequence now starts from bias-good, so its delay adds to ready's. Beyond 1.0 us it pushes ready out of the 19 to 20.6 us window of the wake bench.
      - medium
-     - bias-good charges its stretch node through a 0.45 uA copy for its first rise after en, about 0.3 us, and rises 0.30 to 0.60 us after en.
+     - bias-good charges its stretch node through a 0.45 uA copy for its first rise after en, about 0.3 us. With afe_bgood it rises 0.49 to 0.93 us after en at the three corners and in the mismatch samples (T3).
      - ``bgood_delay`` at every corner and ``bgood_delay_mismatch`` (10 samples); the wake bench's window
      - covered
    * - B3
@@ -157,8 +157,8 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - A dip that just reaches the threshold gives a clear pulse shorter than the flops' minimum width, which clears some flops and not others and rebuilds H1.
      - medium
      - Every fall of bias-good is stretched to at least 1 us by a 30 nA recharge of a 133 fF node into a Schmitt trigger, armed once bias-good has been high.
-     - ``bench/blocks/afe_bias_bgood.spice`` (dips of 10 ns and 100 ns give no pulse, dips of 0.5 and 1 us give at least 2.2 us at every corner); ``brownout_error`` (5 us dip to 1.0 V)
-     - covered on the bias block. A bench of the sequencer's cells with dips at the threshold was not run
+     - ``bench/blocks/afe_bgood.spice`` (dips of 10 ns, 100 ns, 0.5 us and 1 us to 150 mV below the falling threshold: the shortest low pulse is 4.1 us at tt and 6.6 us at ss_cold); ``brownout_error`` (5 us dip to 1.0 V); ``dip_hold_error`` and ``dip_hold_ready`` (5 us dip to 1.55 V, which must not clear the sequencer)
+     - covered on afe_bgood. Dips to 10 and 50 mV below the falling threshold give no pulse at all, because the comparator does not decide within 1 us at that overdrive. A bench of the sequencer's cells with dips at the threshold was not run
    * - T1
      - bias-good's rising threshold followed vbg, the core's reference node: 1.616 V at fs with low passives at 85 °C, and 1.646 V in a mismatch sample at ff_hot. Such a part on a 1.62 V rail, less the 4 mV that the chain draws through the rail's 1 ohm, never leaves its clear and never wakes.
      - high

@@ -29,11 +29,21 @@ The servo's long time constant comes from scaling its OTA's tail current down to
 
 ## Modes and wake-up
 
-The sequencer counts rising clock edges once en and the bias block's bias-good are both high. bias-good rises 0.3 to 0.6 us after en, so the first edge may fall before it, and ready then rises one period later. In the benches, whose first clock edge comes 0.5 us after en, ready rises 18.5 us after en at tt and ff_hot and 19.55 us after en at ss_cold. Its first two edges synchronise the end of the clear. en low, or bias-good low, clears every flop at once, so that a short drop of en, a clock that stopped during the sequence, a power-up with en tied high or a dip of the rail always leads to a full sequence. After ready the sequencer holds its state and needs no clock.
+The sequencer counts rising clock edges once en and bias-good are both high. bias-good rises 0.5 to 0.9 us after en (schematic, `bgood_delay`), so the first edge may fall before it, and ready then rises one period later. In the benches, whose first clock edge comes 0.5 us after en, ready rises 18.5 us after en at ff_hot and 19.5 us after en at tt and ss_cold. Its first two edges synchronise the end of the clear. en low, or bias-good low, clears every flop at once, so that a short drop of en, a clock that stopped during the sequence, a power-up with en tied high or a dip of the rail always leads to a full sequence. After ready the sequencer holds its state and needs no clock.
 
 ## Power-up and supply dips
 
-You can tie en high, or leave it high while the rail ramps or dips. bias-good is high only while the bias core runs and the rail is above its threshold (1.51 V rising and 1.47 V falling at tt, 1.45 and 1.41 V at ss_cold, 1.57 and 1.53 V at ff_hot, schematic), and every fall lasts at least 1 us, so a dip that just reaches the threshold clears the whole sequencer. The sequence then runs as after an enable, from the moment the rail passes the threshold. The threshold follows the bias core's reference node, and beyond the three corners it moves further (up to 1.616 V at fs, low passives, 85 °C), which is listed as open in `signoff/pending`.
+You can tie en high, or leave it high while the rail ramps or dips. bias-good is high only while en is high, the bias core runs and the rail is above its threshold, and every fall lasts at least 1 us, so a dip that reaches the threshold clears the whole sequencer. The sequence then runs as after an enable, from the moment the rail passes the threshold. The threshold is set by a rail detector of its own in `afe_bgood`, two PNP branches on a resistor divider of the rail whose currents are equal exactly at the threshold, so it is a bandgap sum of resistor ratios and barely moves with process and temperature.
+
+| bias-good | tt | ss_cold | ff_hot | 24 crossings | 20 mismatch samples at ss_cold and at ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Rising threshold | 1.525 V | 1.525 V | 1.521 V | 1.519 to 1.525 V | 1.506 to 1.543 V | at most 1.60 V |
+| Falling threshold | 1.486 V | 1.483 V | 1.484 V | 1.480 to 1.485 V | 1.465 to 1.501 V | at least 1.40 V |
+| Delay after en, woken at 1.62 V with the chain's 4 mA | 0.652 us | 0.888 us | 0.492 us | | 0.63 to 0.93 us (10 samples at tt and at ss_cold) | at most 1.0 us |
+
+These figures are from the schematic (`signoff sim signoff/afe.toml bgood_ramp` and `bgood`, and `make crossings` for `doc/crossings.csv`). The rising threshold leaves at least 77 mV below 1.62 V, less the 4 mV that the chain draws through the rail's 1 ohm, and the falling threshold stays above the 1.37 V down to which the chain works at ss_cold.
+
+While the rail lies between the falling threshold and 1.62 V, for example during a dip that does not clear the sequencer, ready stays high and the output stays valid. In the dip bench, the rail falls in 1 us from the corner's supply to 1.55 V, stays there for 5 us and comes back in 1 us while the front end is awake with the clock running. ready stayed high throughout, and the output stayed within 1.65 mV of its final value at ss_cold (1.62 to 1.55 V) and within 4.67 mV at ff_hot (1.98 to 1.55 V) (`dip_hold_error` and `dip_hold_ready`, extracted, `.ci/run` of 61d43ee). A dip below the falling threshold clears the sequencer instead. In the brown-out bench, a 5 us dip to 1.0 V, ready falls within 0.28 to 0.41 us of the rail passing 1.37 V, comes back about 19 to 20 us after the rail returns, and the output is again within 0.5 mV of its final value 25 us after the return.
 
 | Phase | Rising clock edges after en | Time after en at 1 MHz | Servo |
 |---|---|---|---|
@@ -46,31 +56,31 @@ The output is within 20 mV of its final value from 25 us after enable on. The st
 
 ## Results
 
-Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna` and `afe_servo_ota` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 4f386b5 in a fresh clone, whose last line was SIGNOFF PASS; the power-up figures are in the README.
+Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna`, `afe_servo_ota` and `afe_sequencer` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 61d43ee in a fresh clone. That run ended in SIGNOFF FAIL, but not on any row below: the 10 us power-up ramp at ss_cold, then run without step markers, restarted its sequence in the simulator, and one fault's patch no longer applied. Both were repaired in the benches after it, as the README says, with the power-up figures.
 
 | Row | Limit | Figure (range) | Worst corner | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4f386b5 |
-| Upper -3 dB corner into 5 pF | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | `.ci/run` of 4f386b5 |
-| High-pass corner, slow mode | at most 1000 Hz | 657 Hz (314 to 657) | ff_hot | 343 Hz | extracted | `.ci/run` of 4f386b5 |
-| Input-referred noise at 100 kHz | at most 6 nV/√Hz | 5.41 nV/√Hz | tt | 0.59 nV/√Hz | extracted | `.ci/run` of 4f386b5 |
-| PSRR, 1 kHz to 1 MHz | at least 40 dB | 53.6 dB (53.6 to 57.4) | ss_cold | 13.6 dB | extracted | `.ci/run` of 4f386b5 |
-| PSRR under mismatch | at least 40 dB | 55.4 dB, 20 samples | tt | 15.4 dB | extracted | `.ci/run` of 4f386b5 |
-| Wake-up error from 25 us | at most 20 mV | 0.81 mV (0.37 to 0.81) | ff_hot, opposite rail | 19.2 mV | extracted | `.ci/run` of 4f386b5 |
-| Wake-up error under mismatch | at most 20 mV | 1.11 mV (0.18 to 1.11), 10 samples from each start | tt, opposite rail | 18.9 mV | extracted | `.ci/run` of 4f386b5 |
-| Active current, bridge excluded | at most 3.2 mA | 2.00 mA | tt | 1.20 mA | extracted | `.ci/run` of 4f386b5 |
-| Power-down current, clock stopped | at most 1 uA | 0.006 uA | tt | 0.994 uA | extracted | `.ci/run` of 4f386b5 |
-| Tone gain after wake-up, tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | `.ci/run` of 4f386b5 |
-| Tone gain after wake-up | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 4f386b5 |
-| Phase margin, worst loop | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | `.ci/run` of 4f386b5 |
-| Bias start-up to 5% | at most 5 us | 0.52 us | ss_cold | 4.48 us | schematic | `.ci/run` of 4f386b5 |
-| Model gain against transistors at 100 kHz | at most 0.5 dB | 0.011 dB (0.002 to 0.011) | ff_hot | 0.49 dB | model and extracted | `.ci/run` of 4f386b5 |
-| In-band SNR, 1 mV tone (stretch) | at least 40 dB | 41.3 dB (41.3 to 41.7) | ff_hot | 1.3 dB | model | `.ci/run` of 4f386b5 |
-| Sequencer testbench failures | 0 | 0, and all 2,048 deposited states reach the end state | | | RTL and netlist | `.ci/run` of 4f386b5 |
-| Unknown sequencer outputs after reset | 0 | 0 (0 in 55,809 samples of the netlist runs) | | | RTL and netlist | `.ci/run` of 4f386b5 |
-| Setup slack, slow and fast, 5% derate | at least 0 ns | 5.111 ns | slow | 5.111 ns | routed sequencer | `.ci/run` of 4f386b5 |
-| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.174 ns | fast | 0.174 ns | routed sequencer | `.ci/run` of 4f386b5 |
-| Routing and antenna violations | 0 | 0 | | | routed sequencer | `.ci/run` of 4f386b5 |
+| Gain at 100 kHz | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 61d43ee |
+| Upper -3 dB corner into 5 pF | at least 2 MHz | 7.59 MHz | ss_cold | 5.59 MHz | extracted | `.ci/run` of 61d43ee |
+| High-pass corner, slow mode | at most 1000 Hz | 655 Hz (312 to 655) | ff_hot | 345 Hz | extracted | `.ci/run` of 61d43ee |
+| Input-referred noise at 100 kHz | at most 6 nV/√Hz | 5.35 nV/√Hz | tt | 0.65 nV/√Hz | extracted | `.ci/run` of 61d43ee |
+| PSRR, 1 kHz to 1 MHz | at least 40 dB | 62.8 dB (62.8 to 71.5) | ss_cold | 22.8 dB | extracted | `.ci/run` of 61d43ee |
+| PSRR under mismatch | at least 40 dB | 65.8 dB, 20 samples | tt | 25.8 dB | extracted | `.ci/run` of 61d43ee |
+| Wake-up error from 25 us | at most 20 mV | 0.55 mV (0.41 to 0.55) | tt, opposite rail | 19.45 mV | extracted | `.ci/run` of 61d43ee |
+| Wake-up error under mismatch | at most 20 mV | 1.64 mV (0.58 to 1.64), 10 samples from each start | tt, discharged | 18.4 mV | extracted | `.ci/run` of 61d43ee |
+| Active current, bridge excluded | at most 3.2 mA | 2.03 mA | tt | 1.17 mA | extracted | `.ci/run` of 61d43ee |
+| Power-down current, clock stopped | at most 1 uA | 0.0064 uA | tt | 0.994 uA | extracted | `.ci/run` of 61d43ee |
+| Tone gain after wake-up, tt | 32.5 to 35.5 dB | 34.76 dB | tt | 0.74 dB | extracted | `.ci/run` of 61d43ee |
+| Tone gain after wake-up | 32.5 to 35.5 dB | 34.76 dB (34.04 to 34.76) | tt | 0.74 dB | extracted | `.ci/run` of 61d43ee |
+| Phase margin, worst loop | at least 45° | 54.5° (LNA CMFB) | tt | 9.5° | extracted | `.ci/run` of 61d43ee |
+| Bias start-up to 5% | at most 5 us | 0.52 us | ss_cold | 4.48 us | schematic | `.ci/run` of 61d43ee |
+| Model gain against transistors at 100 kHz | at most 0.5 dB | 0.012 dB (0.002 to 0.012) | ff_hot | 0.49 dB | model and extracted | `.ci/run` of 61d43ee |
+| In-band SNR, 1 mV tone (stretch) | at least 40 dB | 41.3 dB (41.3 to 41.8) | ff_hot | 1.3 dB | model | `.ci/run` of 61d43ee |
+| Sequencer testbench failures | 0 | 0, and all 2,048 deposited states reach the end state | | | RTL and routed netlist | `.ci/run` of 61d43ee |
+| Unknown sequencer outputs after reset | 0 | 0 | | | RTL and routed netlist | `.ci/run` of 61d43ee |
+| Setup slack, slow and fast, 5% derate | at least 0 ns | 5.111 ns | slow | 5.111 ns | routed sequencer | `.ci/run` of 61d43ee |
+| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.174 ns | fast | 0.174 ns | routed sequencer | `.ci/run` of 61d43ee |
+| Routing and antenna violations | 0 | 0 | | | routed sequencer | `.ci/run` of 61d43ee |
 
 The model's gain agrees with the transistors so closely partly by construction: the model bench reads the pair's gm and the LNA's output resistance at the same operating point as the chain, so the comparison checks the split of the chain into its stages, the gain stage's finite loop gain, the buffers and the servo's high-pass at 100 kHz, and not a prediction from device sizes. The model's own figures at the three corners are below, next to the transistors' where the benches read the same figure.
 
@@ -132,7 +142,7 @@ The servo OTA has matched mirrors and tail units in guard rings (`layout/afe_ser
 
 ![afe_servo_ota layout](plots/afe_servo_ota_layout.png)
 
-The sequencer runs through the kit's stock OpenROAD flow for sky130hd (`flow/run.py`), 45 cells with 11 flops on a 50 x 50 um die, routed with no violation:
+The sequencer runs through the kit's stock OpenROAD flow for sky130hd (`flow/run.py`) to a 50 x 50 um block of 74 logic cells with 11 flops, 16 tap cells and 133 fill cells, routed with no violation. `make build` labels its GDS, and `signoff/afe_sequencer.toml` checks it in Magic's and KLayout's DRC and netgen's LVS (tap and fill cells included) and holds its delay from the clock edge to preset, with afe_core's loads, to at most 10 ns (1.24 to 2.65 ns at the three corners, extracted). Its extraction has 856 MOSFETs with their junction areas and 545 fF of wiring capacitance, and every chip bench simulates it:
 
 ![Routed sequencer](plots/afe_sequencer_routed.png)
 

@@ -173,7 +173,7 @@ The figures below are from the schematic. The thresholds come from `bench/bgood_
 
 At the 24 crossings (schematic, `doc/crossings.csv`, which names the pass of each row) the rising threshold spans 1.519 to 1.525 V and the falling one 1.480 to 1.485 V, against 1.60 and 1.40 V. `make crossings CROSSINGS_ARGS="--skip-wake --jobs 2"` ran every bench but the wake bench at dd4010d. Its bgood_ramp and startup rows were then replaced after the comparator's loads changed, by `tools/crossings.py --skip-wake --jobs 1 --only bgood_ramp` at bbf7bc0 and `--only startup` (two jobs) at d09de98. The wake runs were skipped, so the table's wake rows are those of an earlier, unrecorded pass. Because the cell takes only one more copy of the core current, afe_bias's own figures there did not move: ib_gain_ua is unchanged at every crossing, the references within 0.003%, and the startup row stays at 0.52 us at most (sf, high passives, 1.62 V, -40 °C). The power bench at tt (`signoff sim signoff/afe.toml power --corner tt -j 1`, LNA and servo OTA extracted) gives 0.0061 uA asleep and 2.028 mA awake, against 0.006 uA and 2.00 mA before.
 
-The block testbench `bench/blocks/afe_bgood.spice` (`python3 tools/runblock.py bench/blocks/afe_bgood.spice --corner tt`, and at ss_cold; schematic) gives thresholds of 1.527 and 1.486 V at tt and 1.526 and 1.483 V at ss_cold on its 5 ms ramps, and bgood stays below 37 mV from 0.6 V to the thresholds both ways. Its dips of 10 ns to 1 us to 10 mV below the falling threshold now give no low pulse at all at either corner, where the old comparator gave pulses of at least 2.2 us for the 0.5 and 1 us dips. At 10 mV of rail the new comparator sees about 0.8 mV and does not decide within 1 us, so this bench no longer exercises the stretch's shortest pulse. The brown-out bench, whose rail falls by 0.6 V/us, was not run with the new cell.
+The block testbench `bench/blocks/afe_bgood.spice` (`python3 tools/runblock.py bench/blocks/afe_bgood.spice --corner tt`, and at ss_cold; schematic) gives thresholds of 1.527 and 1.486 V at tt and 1.526 and 1.483 V at ss_cold on its 5 ms ramps, and bgood stays below 37 mV from 0.6 V to the thresholds both ways. Its dips of 10 ns to 1 us to 10 mV below the falling threshold now give no low pulse at all at either corner, where the old comparator gave pulses of at least 2.2 us for the 0.5 and 1 us dips. At 10 mV of rail the new comparator sees about 0.8 mV and does not decide within 1 us, and dips to 50 mV below the threshold gave no pulse at tt either. The bench now dips to 150 mV below the falling threshold (about 1.33 V), above the headroom lock, and gives one low pulse of 4.11 us at tt and two at ss_cold, the shortest 6.57 us, each at least the 1 us that the stretch guarantees (`python3 tools/runblock.py bench/blocks/afe_bgood.spice --corner tt`, and at ss_cold). A dip that the comparator does not see clears nothing, and one that it sees clears the whole sequencer for at least 1 us, so a partial clear cannot happen either way. The brown-out at ff_hot, whose rail falls by 0.6 V/us, gives ready high for 0.41 us below 1.37 V with the new cell (see "Charge tolerance and markers with afe_bgood").
 
 Seven failures were met while the cell was built.
 
@@ -318,6 +318,25 @@ Without markers, the wake at tt from the opposite rail ended preset one cycle la
 
 **Charge tolerance.** With ngspice's default charge tolerance in place of chgtol=1e-16, every run in the table counted correctly. The wake at tt from the opposite rail and the brown-out at ff_hot gave the same ready times and errors within 2 uV as with chgtol=1e-16, in about 40% less CPU time, and the wake at tt from the opposite rail also counted correctly without its marker, in 250 s. At ss_cold ready came at 20.518 us, one cycle later than at tt, as in the receiver trials above (20.55 us), because bias-good rises 0.60 us after en there, after the first clock edge at 1.5 us. In the 10 us ramp at ff_hot, bias-good rose at 10.19 us with the default tolerance against 8.09 us with chgtol=1e-16, and the sequence took 18.8 to 18.9 us from it in both runs. So the start of bias-good on a ramp moves with the step control, which needs a look in afe_bias. Because of that shift, and because the other transient benches (start-up, bias-good, read and power) were not run with it, `signoff/afe.toml` keeps chgtol=1e-16.
 
+**Charge tolerance and markers with afe_bgood.** With afe_bgood and the servo capacitor to vf merged, both questions were run again (`signoff sim signoff/afe.toml BENCH --corner CORNER -j 1`, LNA, servo OTA and sequencer extracted, default charge tolerance, eight simulations sharing the machine). Without the wake marker, two of six wake runs miscounted, so the marker stays:
+
+| Run, default chgtol | Markers | Ready | Error |
+|---|---|---|---|
+| Wake, tt, discharged | none | 21.510 us, one cycle late | fails |
+| Wake, tt, opposite rail | none | 20.510 us | 0.543 mV |
+| Wake, ss_cold, discharged | none | 20.518 us | 0.414 mV |
+| Wake, ss_cold, opposite rail | none | 20.518 us | 0.417 mV |
+| Wake, ff_hot, discharged | none | 19.508 us | 0.511 mV |
+| Wake, ff_hot, opposite rail | none | 21.508 us, two cycles late | fails |
+| 10 us ramp, ff_hot | none | 29.040 us | 0.480 mV |
+| 10 us ramp, ff_hot, chgtol=1e-16 | none | 29.039 us | 0.479 mV |
+| Brown-out, ff_hot | after the dip | 65.509 us, ready high 0.41 us below 1.37 V | 0.476 mV |
+| Wake at tt, both starts and both imbalance signs, and 14 of the 20 mismatch samples (`signoff sim signoff/afe.toml wake --corner tt -j 6`, stopped after 18 of its 24 runs to free the machine for the CI pass) | 100 ns to the end of the clock | 20.510 us in all 18 | 0.546 mV nominal, 1.124 mV with the negative imbalance, 0.58 to 1.64 mV in the samples |
+
+bias-good now rises about 0.65 us after en at tt, after the first clock edge at 1.5 us, so ready comes at 20.51 us there, one cycle later than with the old bias-good, and still inside the bench's 19 to 20.6 us window. The 10 us ramp gives the same ready time and error with either tolerance, so the shift of bias-good's rise that the old cell showed on the ramp is gone with afe_bgood. `signoff/afe.toml` therefore uses the default charge tolerance, and keeps the markers as above.
+
+**Ramp without markers at ss_cold.** The 10 us ramp had lost its markers on the runs above, all at ff_hot. In the `.ci/run` pass of 61d43ee the ramp at ss_cold failed both power-up rows: bias-good rose at 16.04 us, 6.4 us after the rail passed its rising threshold, where the bias-good benches give under 0.9 us, the output was back at its preset value at 40 us, so the sequence had restarted, and ready had not risen when the clock stopped at 55 us. Nothing in the circuit changes there, and the bench's step was bounded only by its 5 us maximum, so this is the simulator's flip again. The 100 us ramp at ss_cold of `make powerup` at the same commit failed in the same way, while tt and ff_hot gave 2.10 and 1.79 mV. The ramp bench has its markers back, as before: 50 ns from the rail at 1.40 V to 40 us after it reaches 1.62 V, then 100 ns to the end of the clock. With them (`signoff sim signoff/afe.toml ramp --corner CORNER --samples 0 -j 1` at 623cb78, LNA, servo OTA and sequencer extracted, default charge tolerance) the ramp meets both rows at every corner: 0.48, 0.82 and 0.48 mV at tt, ss_cold and ff_hot, ready at 31.34, 34.72 and 29.04 us and never early, in 786, 801 and 828 s of analysis time and about 25,800 time points each, against 326 to 426 s without the markers.
+
 `make demo` on this build (wake and read at tt, schematic with the sequencer extracted, markers as above) gave a tone gain of 34.753 dB and a wake error of 0.391 mV from the discharged start, in 1,426 s of CPU time for both runs. The flow itself took 108 to 123 s on two cores.
 
 Six failures were met while the block was drawn.
@@ -397,6 +416,19 @@ A charge tolerance of 1e-15 instead of 1e-16 made the wake run at tt assert read
 | Clock stopped after 24 cycles, marker to 25.5 us, servo capacitor to vf | 19,047 | 501 s | 19.525 us | 0.546 mV |
 
 The CPU time of the second run is its wall time, since ngspice's process time was not captured, and the first run's wall and CPU times agreed within 2 s. On the pins of the second run the clock has four rising edges after ready, the last at 23.50 us, and is low from 24.0 us, while ready stays high to the end. The output stays within 0.73 mV of its final value from 20 us on. The read run at tt with its clock to 100 us took 920 s of CPU time and 40,603 time points, and gave 34.759 dB (function_tt, `signoff sim signoff/afe.toml read --corner tt --samples 0`).
+
+**CI time with the extracted sequencer.** The `.ci/run` pass of commit 61d43ee in a fresh clone with an empty HOME and nothing beside it took 3,700 s, 61.7 minutes, against the 45 minutes that a pass may take, so the time is not yet met and stays in `signoff/pending`. A `make powerup` run in another clone was held stopped through the pass, and only during its last three read runs was it resumed on three cores and `make demo` started on two, so the pass had the machine to itself until then. The pass took about 4 minutes for the Debian packages and `make build` (the flow, its export, the labelled GDS and the sequencer's extraction among them), 109 s for pytest's 288 tests, and 3,301 s for the front end's rows and 106 s for its faults. The three drawn blocks' configurations ran beside it (afe_lna about 4 minutes, afe_sequencer about 5, afe_servo_ota under 1) and all ended in SIGNOFF PASS. The transient benches of the front end, from the analysis time and time points that each deck prints (`python3 tools/bench_times.py build/signoff/afe ramp brownout dip wake read power` in the clone):
+
+| Bench | Runs | Time points | Analysis time of one run | Analysis time in all |
+|---|---|---|---|---|
+| ramp (10 us, no markers in that pass) | 3 | 5,244 to 5,814 | 326 to 426 s | 1,114 s |
+| brownout | 3 | 17,811 to 18,455 | 789 to 802 s | 2,393 s |
+| dip | 2 | 16,926 to 17,418 | 707 to 742 s | 1,449 s |
+| wake | 30 | 11,320 to 11,971 | 345 to 491 s | 12,652 s |
+| read | 3 | 31,353 to 31,455 | 832 to 876 s | 2,582 s |
+| power | 1 | 13,731 | 424 s | 424 s |
+
+Those runs hold 20,614 s of analysis time, 43 minutes of the machine's eight cores, before the short benches (ac, noise, 23 psrr runs, loops, model, 46 bias-good runs, startup, sequencer and flow) and the faults. Against the pass of 4f386b5 (89.6 minutes, each wake run 911 to 1,022 s with its marker to 61.5 us and chgtol=1e-16 on the kit cells' bare netlist), a wake run now takes 345 to 491 s with about 11,600 time points. The read runs, whose clock and 100 ns marker now run to the end of their 100 us, started last, after the 30 wake runs, and ran for their last 8 minutes with five cores idle, because signoff starts runs in the order of the rows and the function rows come late in the locked file. Even with every core busy to the end, the transient runs alone would need about 48 minutes of the pass. The next cuts are where the time goes: the marker that the read bench carries for 100 us while ready holds the sequencer's clock, the brown-out's after-dip markers, which the dip bench also carries although no sequence runs there, and the wake runs' 5,000 or so marker points, each of which waits for a run that shows the marker is not needed.
 
 ## Wake row, recorded attempts
 
