@@ -316,7 +316,7 @@ The chip benches simulate this extraction (the sequencer's `layout` key in `sign
 
 Without markers, the wake at tt from the opposite rail ended preset one cycle late (at 6.5 us) and asserted ready at 20.51 us, one cycle late, where the same run from the discharged start, sample 10 and both ff_hot runs counted correctly. The brown-out at ff_hot counted correctly in its first wake-up, but after the dip the sequence restarted at the step into mid (57.5 us, 10.7 us after bias-good rose again), so ready came 9 us late. The servo's start cannot reach the logic, nothing in the circuit changed at 57.5 us in the brown-out, and the runs with markers count correctly. So the extracted netlist, with its junctions and 545 fF of wiring, still flips in ngspice without a bounded step, although less often than the bare kit cells. The 10 us ramp at ff_hot counted correctly without markers, and the ramp ran without them until the ramp at ss_cold failed without them ("Ramp without markers at ss_cold" below). The brown-out keeps its markers after the dip only. The wake, read and power benches keep the 100 ns marker of `bench/mcu.inc`. The read and power benches were not run without it.
 
-**Charge tolerance.** With ngspice's default charge tolerance in place of chgtol=1e-16, every run in the table counted correctly. The wake at tt from the opposite rail and the brown-out at ff_hot gave the same ready times and errors within 2 uV as with chgtol=1e-16, in about 40% less CPU time, and the wake at tt from the opposite rail also counted correctly without its marker, in 250 s. At ss_cold ready came at 20.518 us, one cycle later than at tt, as in the receiver trials above (20.55 us), because bias-good rises 0.60 us after en there, after the first clock edge at 1.5 us. In the 10 us ramp at ff_hot, bias-good rose at 10.19 us with the default tolerance against 8.09 us with chgtol=1e-16, and the sequence took 18.8 to 18.9 us from it in both runs. So the start of bias-good on a ramp moves with the step control, which needs a look in afe_bias. Because of that shift, and because the other transient benches (start-up, bias-good, read and power) were not run with it, `signoff/afe.toml` keeps chgtol=1e-16.
+**Charge tolerance.** With ngspice's default charge tolerance in place of chgtol=1e-16, every run in the table counted correctly. The wake at tt from the opposite rail and the brown-out at ff_hot gave the same ready times and errors within 2 uV as with chgtol=1e-16, in about 40% less CPU time, and the wake at tt from the opposite rail also counted correctly without its marker, in 250 s. At ss_cold ready came at 20.518 us, one cycle later than at tt, as in the receiver trials above (20.55 us), because bias-good rises 0.60 us after en there, after the first clock edge at 1.5 us. In the 10 us ramp at ff_hot, bias-good rose at 10.19 us with the default tolerance against 8.09 us with chgtol=1e-16, and the sequence took 18.8 to 18.9 us from it in both runs. So the start of bias-good on a ramp moves with the step control, which needs a look in afe_bias. Because of that shift, and because the other transient benches (start-up, bias-good, read and power) were not run with it, `signoff/afe.toml` kept chgtol=1e-16 until the runs of the next entry.
 
 **Charge tolerance and markers with afe_bgood.** With afe_bgood and the servo capacitor to vf merged, both questions were run again (`signoff sim signoff/afe.toml BENCH --corner CORNER -j 1`, LNA, servo OTA and sequencer extracted, default charge tolerance, eight simulations sharing the machine). Without the wake marker, two of six wake runs miscounted, so the marker stays:
 
