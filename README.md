@@ -131,7 +131,7 @@ Both first install the Python packages of `requirements.txt` (numpy, scipy, matp
 
 `make curves` reruns the ac, psrr, noise and wake benches with `signoff sim` and redraws the datasheet's curves, and `make records` runs the model bench at the three corners and writes the model's records to `doc/records/` and `doc/plots/model_records.png`. `python3 tools/sequencer_bench.py` runs the sequencer's testbench, the bench that deposits every state of its flops, and the reset test, and `python3 flow/run.py` the sequencer's flow.
 
-`make crossings` runs each block testbench, the bias-good threshold ramp, the chain's `ac` and `startup` benches and one wake-up at the 24 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings.csv` (schematic). `make plots` redraws the layout plots in `doc/plots/`, and `make gmid-plot` the gm/ID plot. `make powerup` runs the power-up with en tied to a rail that ramps in 100 us and in 1 ms at the three corners and writes `doc/records/powerup_ramps.csv`, failures too; the sign-off runs the 10 us ramp.
+`make crossings` runs each block testbench, the bias-good threshold ramp, the chain's `ac` and `startup` benches and one wake-up at the 24 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings.csv` (schematic). `make plots` redraws the layout plots in `doc/plots/`, and `make gmid-plot` the gm/ID plot. `make powerup` runs the power-up with en tied to a rail that ramps in 100 us and in 1 ms at the three corners, on POWERUP_JOBS cores (6 unless you set it), and writes `doc/records/powerup_ramps.csv`, failures too; the sign-off runs the 10 us ramp. A 1 ms run takes about an hour of CPU time.
 
 While you work, run one bench at one corner with `signoff sim signoff/afe.toml BENCH --corner tt --samples 0`, and a block testbench with `python3 tools/runblock.py bench/blocks/NAME.spice --corner tt`.
 
