@@ -337,6 +337,8 @@ bias-good now rises about 0.65 us after en at tt, after the first clock edge at 
 
 **Ramp without markers at ss_cold.** The 10 us ramp had lost its markers on the runs above, all at ff_hot. In the `.ci/run` pass of 61d43ee the ramp at ss_cold failed both power-up rows: bias-good rose at 16.04 us, 6.4 us after the rail passed its rising threshold, where the bias-good benches give under 0.9 us, the output was back at its preset value at 40 us, so the sequence had restarted, and ready had not risen when the clock stopped at 55 us. Nothing in the circuit changes there, and the bench's step was bounded only by its 5 us maximum, so this is the simulator's flip again. The 100 us ramp at ss_cold of `make powerup` at the same commit failed in the same way, while tt and ff_hot gave 2.10 and 1.79 mV. The ramp bench has its markers back, as before: 50 ns from the rail at 1.40 V to 40 us after it reaches 1.62 V, then 100 ns to the end of the clock. With them (`signoff sim signoff/afe.toml ramp --corner CORNER --samples 0 -j 1` at 623cb78, LNA, servo OTA and sequencer extracted, default charge tolerance) the ramp meets both rows at every corner: 0.48, 0.82 and 0.48 mV at tt, ss_cold and ff_hot, ready at 31.34, 34.72 and 29.04 us and never early, in 786, 801 and 828 s of analysis time and about 25,800 time points each, against 326 to 426 s without the markers.
 
+**Slow ramps on this build.** `make powerup POWERUP_JOBS=6` on 623cb78, in a clone of its own, gave on the 100 us ramp 0.22 mV at tt, 0.30 mV at ss_cold and 1.83 mV at ff_hot, with ready at 14.3, 14.1 and 14.5 us after the rail passed 1.62 V and never high below 1.45 V (LNA, servo OTA and sequencer extracted). Its three 1 ms runs had used about 21 minutes of CPU time each when the work stopped, so they did not finish and `doc/records/powerup_ramps.csv` was not written. The same target on 61d43ee, whose ramp bench had no markers, gave 2.10 and 1.79 mV at tt and ff_hot and failed at ss_cold as the 10 us ramp did, and was stopped before its 1 ms runs ended.
+
 `make demo` on this build (wake and read at tt, schematic with the sequencer extracted, markers as above) gave a tone gain of 34.753 dB and a wake error of 0.391 mV from the discharged start, in 1,426 s of CPU time for both runs. The flow itself took 108 to 123 s on two cores.
 
 Six failures were met while the block was drawn.
