@@ -72,12 +72,14 @@ That pass ended in SIGNOFF FAIL on `signoff/afe.toml` for two causes, both repai
 | flow_hold | at least 0 ns | 0.174 ns | fast | 0.174 ns | routed sequencer | met |
 | flow_route | 0 violations | 0 | | | routed sequencer | met |
 
-The project's own rows for power-up, dips of the rail, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in the same pass (LNA, servo OTA and sequencer extracted, the other blocks schematic). The slow ramps are in `doc/records/powerup_ramps.csv` (`make powerup`).
+The project's own rows for power-up, dips of the rail, the second imbalance sign and bias-good, in `signoff/afe_project.limits.toml`, gave these figures in the same pass (LNA, servo OTA and sequencer extracted, the other blocks schematic). The 100 us ramp is from `make powerup` on 623cb78, whose 1 ms runs did not finish on this build (see `signoff/pending`), so `doc/records/powerup_ramps.csv` is not written yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | powerup_error, 10 us ramp | at most 20 mV | 0.48 mV | 0.82 mV | 0.48 mV | met in `signoff sim signoff/afe.toml ramp` on 623cb78, with the markers back; the CI pass of 61d43ee failed at ss_cold without them |
 | powerup_ready, 10 us ramp | 0 us | 0 us | 0 us | 0 us | as above |
+| powerup_error, 100 us ramp | at most 20 mV | 0.22 mV | 0.30 mV | 1.83 mV | met in `make powerup`, ready never early |
+| powerup_error, 1 ms ramp | at most 20 mV | never finished | never finished | 5.99 mV (signoff sim, kit cells' bare netlist) | open, in `signoff/pending` |
 | brownout_error, 5 us dip to 1.0 V | at most 20 mV | 0.48 mV | 0.31 mV | 0.48 mV | met |
 | brownout_ready | at most 1 us | 0.28 us | 0.39 us | 0.41 us | met |
 | dip_hold_error, 5 us dip to 1.55 V | at most 20 mV | | 1.65 mV | 4.67 mV | met |
