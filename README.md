@@ -112,7 +112,7 @@ The wake-up at tt from the `.ci/run` pass of 61d43ee, with the servo capacitor d
 
 ![Wake-up at tt, servo capacitor at the opposite rail](doc/plots/wake_tt_opposite_rail.png)
 
-`make demo` runs the wake and read benches at tt on the schematic and writes the same kind of plots under `build/demo/`. The tone read below is from `make demo` (schematic, tt, 34.75 dB):
+`make demo` runs the wake and read benches at tt on the schematic, with the sequencer extracted, and writes the same kind of plots under `build/demo/`. The tone read below is from `make demo` in a fresh clone of 61d43ee with an empty HOME (schematic with the sequencer extracted, tt, 34.75 dB):
 
 ![Tone read at tt](doc/plots/read_tt.png)
 
