@@ -3,7 +3,7 @@ Design review of athmr-afe
 
 The plan was reviewed against the specification before design work started, by reviewers who had no part in it. Each row is a failing case that was shown by hand, the fix that the design carries, and the check that covers it. The state says whether that check runs in CI now.
 
-Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``). Rows L1 onwards are failures met while the sequencer's verification, its flow and the model were built, which the plan had not foreseen. Row H1 is a case outside the project's benches, a power-up with en tied high, and rows B1 to B4 come from the review of the plan's repair of it. Rows T1 to T3, C1 and C2 come from the review of the plan's repair of the bias-good threshold and of the chip benches' sequencer, made by reading the plan, ngspice's co-simulation interface and the kit's cell netlist. Rows V2 to V7 come from a review of the signed-off design, which read the netlists, benches, model and documents against the specification and reran six short simulations on a copy.
+Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second reading of the plan and the specification, in which no simulation was run; it was then checked by simulation of ``afe_bias`` (``bench/blocks/afe_bias_refs.spice``). Rows W1 to W6 come from a review of the first whole-circuit build, whose causes were checked by simulation before the repair. Row S2 is a failure that the repaired circuit met in its first whole-circuit runs and that no review had foreseen. Row X1 comes from the crossed-corner sweep (``make crossings``). Rows L1 onwards are failures met while the sequencer's verification, its flow and the model were built, which the plan had not foreseen. Row H1 is a case outside the project's benches, a power-up with en tied high, and rows B1 to B4 come from the review of the plan's repair of it. Rows T1 to T3, C1 and C2 come from the review of the plan's repair of the bias-good threshold and of the chip benches' sequencer, made by reading the plan, ngspice's co-simulation interface and the kit's cell netlist. Row D1 holds two cases outside the project's benches that the datasheet now states. Rows V2 to V7 come from a review of the signed-off design, which read the netlists, benches, model and documents against the specification and reran six short simulations on a copy.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +231,9 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - None. The error lies on the pessimistic side at 100 kHz, and the model bench prints it as ``model_noise_fit_error_db``.
      - ``model`` at every corner
      - accepted
+   * - D1
+     - A fast power-up pulses bias-good below its threshold, which delays ready; the buffer oscillates without its 5 pF.
+     - medium
+     - None in the circuit; the datasheet states both.
+     - reading of the datasheet
+     - accepted; no row reads either case

@@ -14,7 +14,7 @@ The servo's long time constant comes from scaling its OTA's tail current down to
 | clk | input | microcontroller clock, 1 MHz, needed from enable until ready; it may stop after ready |
 | brg | output | bridge top, held at 0.49 V; about 2.1 mA into a 240 Ω bridge |
 | inp, inn | input | the bridge's two mid-points |
-| outp, outn | output | differential output, common mode 0.5 V, into an ADC of 5 pF per side |
+| outp, outn | output | differential output, common mode 0.5 V, into 5 pF per side to ground that stays connected at all times (see Load under Operating conditions) |
 | ready | output | high once the servo has reached its final corner; the output is valid 5 us later |
 
 ## Operating conditions
@@ -24,7 +24,7 @@ The servo's long time constant comes from scaling its OTA's tail current down to
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 °C |
 | Bridge | 240 Ω arms, imbalance of ±5 mV at the mid-points; the servo cancels up to ±8.3 mV at every corner (model) |
-| Load | 5 pF per output to ground |
+| Load | 5 pF per output to ground, connected at all times. The buffer needs it to be stable and oscillates without it, so a switched-capacitor ADC, which switches its sampling capacitor away to convert, needs a fixed capacitor on each output |
 | Clock | 1 MHz from a GPIO, edges of a few ns |
 
 ## Modes and wake-up
@@ -33,7 +33,7 @@ The sequencer counts rising clock edges once en and bias-good are both high. bia
 
 ## Power-up and supply dips
 
-You can tie en high, or leave it high while the rail ramps or dips. bias-good is high only while en is high, the bias core runs and the rail is above its threshold, and every fall lasts at least 1 us, so a dip that reaches the threshold clears the whole sequencer. The sequence then runs as after an enable, from the moment the rail passes the threshold. The threshold is set by a rail detector of its own in `afe_bgood`, two PNP branches on a resistor divider of the rail whose currents are equal exactly at the threshold, so it is a bandgap sum of resistor ratios and barely moves with process and temperature.
+You can tie en high, or leave it high while the rail ramps or dips. Once the rail is up, bias-good is high only while en is high, the bias core runs and the rail is above its threshold, and every fall lasts at least 1 us, so a dip that reaches the threshold clears the whole sequencer and the sequence runs again as after an enable. The threshold is set by a rail detector of its own in `afe_bgood`, two PNP branches on a resistor divider of the rail whose currents are equal exactly at the threshold, so it is a bandgap sum of resistor ratios and barely moves with process and temperature. On a fast power-up, bias-good can pulse high briefly while the rail is still well below the threshold, as its comparator starts. The sequencer is cleared again after the pulse, but the pulse arms the stretch that makes every fall last at least 1 us, so bias-good then rises several microseconds after the rail passes the threshold, not within the delay after en in the table below, and ready comes that much later. The output still meets the power-up row, within 20 mV of its final value from 25 us after a 10 us ramp reaches 1.62 V: 0.48 to 0.82 mV over tt, ss_cold and ff_hot (extracted, `signoff sim signoff/afe.toml ramp` on 623cb78).
 
 | bias-good | tt | ss_cold | ff_hot | 24 crossings | 20 mismatch samples at ss_cold and at ff_hot | Limit |
 |---|---|---|---|---|---|---|
