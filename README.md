@@ -46,7 +46,7 @@ The sequencer starts once en and bgood are both high and runs from the microcont
 
 The datasheet, `doc/datasheet.md`, gives the same results with the pins, the wake-up timing and the main curves. The table below comes from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 61d43ee in a fresh clone with an empty HOME (the run of `make test`). `afe_lna`, `afe_servo_ota` and `afe_sequencer` are drawn, so every row of `signoff/afe.toml` is simulated with their netlists extracted from the layouts (capacitance only), and the other blocks as schematics with wire-load estimates between them. A row holds at tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low) unless its limit names one corner, and the mismatch rows hold in every one of their fixed-seed samples at tt. The worst figure, its corner and its margin to the limit are given.
 
-That pass ended in SIGNOFF FAIL on `signoff/afe.toml` for two causes, both repaired in the benches after it. The 10 us ramp at ss_cold, which then ran without step markers, asserted ready late and restarted its sequence in the transient, so ready was low at the end of the run; its markers are back, and the repaired bench's figures below are from `signoff sim signoff/afe.toml ramp` on the next commit. The servo capacitor fault's patch no longer applied to the new `afe_servo_inj`, and was made again for it. Every other row of the front end, and the three drawn blocks' configurations, passed in it.
+That pass ended in SIGNOFF FAIL on `signoff/afe.toml` for two causes, both repaired in the benches after it. The 10 us ramp at ss_cold, which then ran without step markers, asserted ready late and restarted its sequence in the transient, so ready was low at the end of the run; its markers are back, and the repaired bench's figures below are from `signoff sim signoff/afe.toml ramp` on the next commit. The servo capacitor fault's patch no longer applied to the new `afe_servo_inj`, and was made again for it. Every other row of the front end, and the three drawn blocks' configurations, passed in it. The `.ci/run` pass of e61d719, with the same netlists and the repaired benches, in a fresh clone with an empty HOME and nothing beside it, ended in SIGNOFF PASS on all four configurations in 80.8 minutes, and the worst, least and greatest figures of its rows are those of the tables below to the digits given.
 
 | Row | Limit | Worst figure | Where | Margin | Source | State |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The project's own rows for power-up, dips of the rail, the second imbalance sign
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| powerup_error, 10 us ramp | at most 20 mV | 0.48 mV | 0.82 mV | 0.48 mV | met in `signoff sim signoff/afe.toml ramp` on 623cb78, with the markers back; the CI pass of 61d43ee failed at ss_cold without them |
+| powerup_error, 10 us ramp | at most 20 mV | 0.48 mV | 0.82 mV | 0.48 mV | met in the `.ci/run` pass of e61d719 and in `signoff sim signoff/afe.toml ramp` on 623cb78, with the markers back; the CI pass of 61d43ee failed at ss_cold without them |
 | powerup_ready, 10 us ramp | 0 us | 0 us | 0 us | 0 us | as above |
 | powerup_error, 100 us ramp | at most 20 mV | 0.22 mV | 0.30 mV | 1.83 mV | met in `make powerup`, ready never early |
 | powerup_error, 1 ms ramp | at most 20 mV | never finished | never finished | 5.99 mV (signoff sim, kit cells' bare netlist) | open, in `signoff/pending` |

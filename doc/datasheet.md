@@ -33,7 +33,7 @@ The sequencer counts rising clock edges once en and bias-good are both high. bia
 
 ## Power-up and supply dips
 
-You can tie en high, or leave it high while the rail ramps or dips. Once the rail is up, bias-good is high only while en is high, the bias core runs and the rail is above its threshold, and every fall lasts at least 1 us, so a dip that reaches the threshold clears the whole sequencer and the sequence runs again as after an enable. The threshold is set by a rail detector of its own in `afe_bgood`, two PNP branches on a resistor divider of the rail whose currents are equal exactly at the threshold, so it is a bandgap sum of resistor ratios and barely moves with process and temperature. On a fast power-up, bias-good can pulse high briefly while the rail is still well below the threshold, as its comparator starts. The sequencer is cleared again after the pulse, but the pulse arms the stretch that makes every fall last at least 1 us, so bias-good then rises several microseconds after the rail passes the threshold, not within the delay after en in the table below, and ready comes that much later. The output still meets the power-up row, within 20 mV of its final value from 25 us after a 10 us ramp reaches 1.62 V: 0.48 to 0.82 mV over tt, ss_cold and ff_hot (extracted, `signoff sim signoff/afe.toml ramp` on 623cb78).
+You can tie en high, or leave it high while the rail ramps or dips. Once the rail is up, bias-good is high only while en is high, the bias core runs and the rail is above its threshold, and every fall lasts at least 1 us, so a dip that reaches the threshold clears the whole sequencer and the sequence runs again as after an enable. The threshold is set by a rail detector of its own in `afe_bgood`, two PNP branches on a resistor divider of the rail whose currents are equal exactly at the threshold, so it is a bandgap sum of resistor ratios and barely moves with process and temperature. On a fast power-up, bias-good can pulse high briefly while the rail is still well below the threshold, as its comparator starts. The sequencer is cleared again after the pulse, but the pulse arms the stretch that makes every fall last at least 1 us, so bias-good then rises several microseconds after the rail passes the threshold, not within the delay after en in the table below, and ready comes that much later. The output still meets the power-up row, within 20 mV of its final value from 25 us after a 10 us ramp reaches 1.62 V: 0.48 to 0.82 mV over tt, ss_cold and ff_hot (extracted, `.ci/run` of e61d719).
 
 | bias-good | tt | ss_cold | ff_hot | 24 crossings | 20 mismatch samples at ss_cold and at ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The output is within 20 mV of its final value from 25 us after enable on. The st
 
 ## Results
 
-Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna`, `afe_servo_ota` and `afe_sequencer` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 61d43ee in a fresh clone. That run ended in SIGNOFF FAIL, but not on any row below: the 10 us power-up ramp at ss_cold, then run without step markers, restarted its sequence in the simulator, and one fault's patch no longer applied. Both were repaired in the benches after it, as the README says, with the power-up figures.
+Every row of the specification holds at three corners, tt (tt, 1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low), unless its limit names one corner. The mismatch rows hold in every fixed-seed sample at tt. Rows marked extracted ran with `afe_lna`, `afe_servo_ota` and `afe_sequencer` extracted from their layouts (capacitance) and the other blocks as schematics with wire-load estimates. Every figure is from `signoff run signoff/afe.toml` in the `.ci/run` pass of commit 61d43ee in a fresh clone. That run ended in SIGNOFF FAIL, but not on any row below: the 10 us power-up ramp at ss_cold, then run without step markers, restarted its sequence in the simulator, and one fault's patch no longer applied. Both were repaired in the benches after it, as the README says, with the power-up figures. The `.ci/run` pass of e61d719, with the same netlists and the repaired benches, ended in SIGNOFF PASS with the same figures to the digits given.
 
 | Row | Limit | Figure (range) | Worst corner | Margin | Source | Run |
 |---|---|---|---|---|---|---|

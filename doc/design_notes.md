@@ -432,6 +432,8 @@ The CPU time of the second run is its wall time, since ngspice's process time wa
 
 Those runs hold 20,614 s of analysis time, 43 minutes of the machine's eight cores, before the short benches (ac, noise, 23 psrr runs, loops, model, 46 bias-good runs, startup, sequencer and flow) and the faults. Against the pass of 4f386b5 (89.6 minutes, each wake run 911 to 1,022 s with its marker to 61.5 us and chgtol=1e-16 on the kit cells' bare netlist), a wake run now takes 345 to 491 s with about 11,600 time points. The read runs, whose clock and 100 ns marker now run to the end of their 100 us, started last, after the 30 wake runs, and ran for their last 8 minutes with five cores idle, because signoff starts runs in the order of the rows and the function rows come late in the locked file. Even with every core busy to the end, the transient runs alone would need about 48 minutes of the pass. The next cuts are where the time goes: the marker that the read bench carries for 100 us while ready holds the sequencer's clock, the brown-out's after-dip markers, which the dip bench also carries although no sequence runs there, and the wake runs' 5,000 or so marker points, each of which waits for a run that shows the marker is not needed.
 
+The `.ci/run` pass of commit e61d719, whose netlists and benches are those of 623cb78 (the ramp's markers back), in a fresh clone with an empty HOME and nothing beside it, ended in SIGNOFF PASS on all four configurations and took 4,846 s, 80.8 minutes: 4,669 s for the tests and the sign-off, of which 4,385 s for the front end's rows and 143 s for its faults. No other job ran on the machine during it. Its transient runs (`python3 tools/bench_times.py build/signoff/afe ramp brownout dip wake read power` in the clone) hold 27,500 s of analysis time: ramp 3,214 s in 3 runs of 25,614 to 26,154 points, brown-out 2,739 s, dip 1,678 s, wake 15,654 s (454 to 595 s a run), read 3,607 s and power 608 s. The time points of every bench but the ramp are those of the pass of 61d43ee, while each run's analysis time is 13 to 43% longer; the cause of that was not looked into. The ramp's markers cost about 2,100 s of analysis time against the pass without them.
+
 ## Wake row, recorded attempts
 
 Attempts 1 to 3 are whole `signoff run` passes on the schematic of the first build. Attempts 4 and 5 are single runs of `bench/wake.spice` on the schematic, composed with the corner's models as `tools/demo.py` does and run outside signoff, with the repaired servo of the DC servo section above. A run with the other sign of the bridge imbalance (imbalance = -0.01) is marked "other sign".
