@@ -232,7 +232,7 @@ Rows R1 to R9 come from the first review of the plan. Row S1 comes from a second
      - ``model`` at every corner
      - accepted
    * - D1
-     - A fast power-up pulses bias-good below its threshold, which delays ready; the buffer oscillates without its 5 pF.
+     - On a fast power-up, bias-good's comparator start arms its stretch, which delays ready; the buffer oscillates without its 5 pF.
      - medium
      - None in the circuit; the datasheet states both.
      - reading of the datasheet

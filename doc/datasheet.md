@@ -33,7 +33,7 @@ The sequencer counts rising clock edges once en and bias-good are both high. bia
 
 ## Power-up and supply dips
 
-You can tie en high, or leave it high while the rail ramps or dips. Once the rail is up, bias-good is high only while en is high, the bias core runs and the rail is above its threshold, and every fall lasts at least 1 us, so a dip that reaches the threshold clears the whole sequencer and the sequence runs again as after an enable. The threshold is set by a rail detector of its own in `afe_bgood`, two PNP branches on a resistor divider of the rail whose currents are equal exactly at the threshold, so it is a bandgap sum of resistor ratios and barely moves with process and temperature. On a fast power-up, bias-good can pulse high briefly while the rail is still well below the threshold, as its comparator starts. The sequencer is cleared again after the pulse, but the pulse arms the stretch that makes every fall last at least 1 us, so bias-good then rises several microseconds after the rail passes the threshold, not within the delay after en in the table below, and ready comes that much later. The output still meets the power-up row, within 20 mV of its final value from 25 us after a 10 us ramp reaches 1.62 V: 0.48 to 0.82 mV over tt, ss_cold and ff_hot (extracted, `.ci/run` of e61d719).
+You can tie en high, or leave it high while the rail ramps or dips. Once the rail is up, bias-good is high only while en is high, the bias core runs and the rail is above its threshold, and every fall lasts at least 1 us, so a dip that reaches the threshold clears the whole sequencer and the sequence runs again as after an enable. The threshold is set by a rail detector of its own in `afe_bgood`, two PNP branches on a resistor divider of the rail whose currents are equal exactly at the threshold, so it is a bandgap sum of resistor ratios and barely moves with process and temperature. On a fast power-up, bias-good's comparator can read the rail as up for a moment as it starts, well below the threshold. This arms the stretch that makes every fall last at least 1 us, so bias-good rises several microseconds after the rail passes the threshold, not within the delay after en in the table below, and ready comes that much later. The same start can also pulse bias-good high briefly, well below the threshold; the sequencer is cleared again after the pulse. The output still meets the power-up row, within 20 mV of its final value from 25 us after a 10 us ramp reaches 1.62 V: 0.48 to 0.82 mV over tt, ss_cold and ff_hot (extracted, `.ci/run` of e61d719).
 
 | bias-good | tt | ss_cold | ff_hot | 24 crossings | 20 mismatch samples at ss_cold and at ff_hot | Limit |
 |---|---|---|---|---|---|---|
